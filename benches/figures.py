@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""Figures of the ninvref benches, from the tables their decks write.
+
+Usage: figures.py trim|tc|line|settle|stress [RUN_FOLDER]
+
+The folder defaults to $SIGNOFF_DIR. Each deck writes whitespace-separated
+tables there; this script prints the figures as "name = value" and exits
+non-zero, printing no figure, when a table is missing, short or garbled.
+The trim table and the target are in mV (echo prints six digits), the
+sweeps from wrdata in volts.
+"""
+import math
+import os
+import sys
+
+CODES = list(range(-16, 16))
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number: {line.strip()}")
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if not rows:
+        raise BenchError(f"{path}: empty")
+    return rows
+
+
+def read_value(path):
+    rows = read_table(path, 1)
+    if len(rows) != 1:
+        raise BenchError(f"{path}: {len(rows)} values, expected 1")
+    return rows[0][0]
+
+
+def trim_figures(table, target):
+    """One-point trim: the code nearest to target, over codes -16 to 15.
+
+    table maps each code to VREF in volts. Ties go to the code nearer 0.
+    """
+    if sorted(table) != CODES:
+        raise BenchError("the trim table must hold every code from -16 to 15 once")
+    best = min(CODES, key=lambda code: (abs(table[code] - target), abs(code)))
+    # a step that falls counts by its size, so a swapped select shows as a large step
+    steps = [abs(table[code + 1] - table[code]) for code in CODES[:-1]]
+    index = best + 16
+    return {
+        "error_mv": 1e3 * (table[best] - target),
+        "untrimmed_mv": 1e3 * (table[0] - target),
+        "step_mv": 1e3 * max(steps),
+        "margin_codes": min(index, len(CODES) - 1 - index),
+        "code": best,
+    }
+
+
+def box_figures(temperatures, vref, target):
+    """Box coefficient and the largest distance from target over a sweep."""
+    if len(temperatures) < 3:
+        raise BenchError("a temperature sweep needs at least three points")
+    if min(temperatures) > -40 + 1e-6 or max(temperatures) < 125 - 1e-6:
+        raise BenchError("the sweep must reach -40 and 125 C")
+    span = max(temperatures) - min(temperatures)
+    box = (max(vref) - min(vref)) / (target * span) * 1e6
+    error = max(vref, key=lambda value: abs(value - target)) - target
+    return {"box_ppm": box, "error_mv": 1e3 * error}
+
+
+def settle_time(times, values, supply, reference, tolerance, supply_level, hold):
+    """Time from the supply crossing supply_level until values stay within
+    tolerance (relative) of reference, which must hold for at least hold
+    seconds before the record ends.
+    """
+    if len(times) != len(values) or len(times) != len(supply):
+        raise BenchError("time, value and supply records differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("time does not increase")
+    crossing = next((index for index, level in enumerate(supply) if level >= supply_level), None)
+    if crossing is None:
+        raise BenchError(f"the supply never reaches {supply_level} V")
+    if crossing == 0:
+        raise BenchError("the supply starts above its crossing level")
+    fraction = (supply_level - supply[crossing - 1]) / (supply[crossing] - supply[crossing - 1])
+    t_cross = times[crossing - 1] + fraction * (times[crossing] - times[crossing - 1])
+    band = tolerance * abs(reference)
+    outside = [index for index, value in enumerate(values) if abs(value - reference) > band]
+    if outside and outside[-1] == len(values) - 1:
+        raise BenchError(f"the record ends {values[-1]:.6g}, outside {tolerance:.1%} of {reference:.6g}")
+    t_settled = times[outside[-1] + 1] if outside else times[0]
+    if times[-1] - max(t_settled, t_cross) < hold:
+        raise BenchError("the record ends before the output has held its band long enough")
+    return max(0.0, t_settled - t_cross)
+
+
+def run_trim(folder):
+    target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
+    rows = read_table(os.path.join(folder, "trim_table.txt"), 2)
+    table = {}
+    for code, vref_mv in rows:
+        if code != round(code) or round(code) in table:
+            raise BenchError(f"trim_table.txt: bad or repeated code {code}")
+        table[int(round(code))] = 1e-3 * vref_mv
+    chosen = os.path.join(folder, "trim_code.txt")
+    figures = trim_figures(table, target)
+    if os.path.exists(chosen) and read_value(chosen) != figures["code"]:
+        raise BenchError(f"the deck trimmed to code {read_value(chosen):g}, the table says {figures['code']}")
+    return figures
+
+
+def run_tc(folder):
+    figures = run_trim(folder)
+    target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
+    rows = read_table(os.path.join(folder, "tc_sweep.txt"), 2)
+    result = box_figures([row[0] for row in rows], [row[1] for row in rows], target)
+    result["code"] = figures["code"]
+    return result
+
+
+def line_delta(supplies, vref):
+    """Largest VREF change over a supply sweep that covers 2.3 to 3.6 V."""
+    if min(supplies) > 2.3 + 1e-6 or max(supplies) < 3.6 - 1e-6:
+        raise BenchError("the supply sweep must reach 2.3 and 3.6 V")
+    return max(vref) - min(vref)
+
+
+def run_line(folder):
+    rows = read_table(os.path.join(folder, "line_sweep.txt"), 2)
+    return {"delta_mv": 1e3 * line_delta([row[0] for row in rows], [row[1] for row in rows])}
+
+
+def run_settle(folder):
+    reference = read_value(os.path.join(folder, "vref_dc.txt"))
+    rows = read_table(os.path.join(folder, "startup_tran.txt"), 3)
+    times = [row[0] for row in rows]
+    seconds = settle_time(times, [row[2] for row in rows], [row[1] for row in rows],
+                          reference, 0.01, 2.3, 20e-6)
+    return {"settle_us": seconds * 1e6}
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, by name."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no variable or point count")
+    names = [line.split()[1] for line in lines[index + 1:index + 1 + count]]
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index] != "Values:":
+        raise BenchError(f"{path}: garbled variable list")
+    numbers = " ".join(lines[index + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise BenchError(f"{path}: {len(numbers)} numbers, expected {points * (count + 1)}")
+    try:
+        values = [float(number) for number in numbers]
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number")
+    vectors = {name: [] for name in names}
+    for point in range(points):
+        row = values[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != point:
+            raise BenchError(f"{path}: point {point} is numbered {row[0]:g}")
+        for name, value in zip(names, row[1:]):
+            vectors[name].append(value)
+    return vectors
+
+
+def device_stress(vectors):
+    """Largest |VGS| and |VDS| of each block's HV MOS, from the model's inner
+    nodes v(n.PATH.nsg13_hv_Xmos#gp), #di and #si. The block is the second
+    part of PATH (xdut.xamp.xm1 gives xamp).
+    """
+    worst = {}
+    for name in vectors:
+        if not name.endswith("#gp)") or ".nsg13_hv_" not in name:
+            continue
+        stem = name[:-len("#gp)")]
+        try:
+            gate, drain, source = (vectors[stem + suffix] for suffix in ("#gp)", "#di)", "#si)"))
+        except KeyError:
+            raise BenchError(f"{stem}: inner drain or source node missing")
+        path = stem[len("v(n."):].split(".")
+        if len(path) < 3:
+            raise BenchError(f"{stem}: device outside a block")
+        block = path[1].lstrip("x")
+        vgs = max(abs(g - s) for g, s in zip(gate, source))
+        vds = max(abs(d - s) for d, s in zip(drain, source))
+        old = worst.get(block, (0.0, 0.0))
+        worst[block] = (max(old[0], vgs), max(old[1], vds))
+    if not worst:
+        raise BenchError("no HV MOS device found in the record")
+    return worst
+
+
+def run_stress(folder):
+    worst = device_stress(read_raw(os.path.join(folder, "stress.raw")))
+    figures = {
+        "max_vgs_v": max(vgs for vgs, _ in worst.values()),
+        "max_vds_v": max(vds for _, vds in worst.values()),
+    }
+    for block in sorted(worst):
+        figures[f"max_vgs_{block}_v"] = worst[block][0]
+        figures[f"max_vds_{block}_v"] = worst[block][1]
+    return figures
+
+
+COMMANDS = {"trim": run_trim, "tc": run_tc, "line": run_line, "settle": run_settle, "stress": run_stress}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("figures.py: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = COMMANDS[argv[1]](folder)
+    except BenchError as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,25 @@
+* idd: settled VDD current, middle code, from a transient
+.include $ROOT/spice/ninvref.spice
+.include $ROOT/benches/trim_pins.inc
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+xdut vdd 0 vddd trim0 trim1 trim2 trim3 trim4 vref ninvref
+cload vref 0 10p
+
+.control
+set num_threads=1
+tran 0.1u 300u
+meas tran idd_avg avg i(vdd) from=250u to=300u
+meas tran vref_end avg v(vref) from=250u to=300u
+meas tran vref_low min v(vref) from=250u to=300u
+
+* a reference stuck below its band must not report an idle current
+if vref_low > 0.9
+  let idd_ua = -idd_avg * 1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "idd: VREF $&vref_end V at the end, not conducting"
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+* tc: VREF from -40 to 125 C after a one-point trim at 27 C and 3.3 V
+.include $ROOT/spice/ninvref.spice
+.include $ROOT/benches/trim_pins.inc
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+xdut vdd 0 vddd trim0 trim1 trim2 trim3 trim4 vref ninvref
+cload vref 0 10p
+btarget target 0 v={vref_target}
+bsupply supply 0 v={vdd}
+
+.control
+set num_threads=1
+shell rm -f trim_table.txt target.txt trim_code.txt tc_sweep.txt
+let level = 0
+let row_vdd = 0
+let target_mv = 0
+let best = 0
+let best_error = 1e9
+let code = -16
+let word = 0
+let bit = 0
+let value = 0
+let vref_mv = 0
+let error = 0
+
+* the corner's own operating point, middle code
+op
+let level = v(vddd)
+let row_vdd = v(supply)
+let target_mv = v(target) * 1e3
+let untrimmed_corner_mv = v(vref) * 1e3 - target_mv
+echo "untrimmed_corner_mv = $&untrimmed_corner_mv"
+echo "$&target_mv" > target.txt
+destroy all
+
+* one-point trim at 27 C and 3.3 V
+option temp=27
+alter vdd dc = 3.3
+while code < 16
+  let word = code + 32 * (code lt 0)
+  let bit = 0
+  while bit < 5
+    let value = level * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
+    alter vtrim$&bit dc = $&value
+    let bit = bit + 1
+  end
+  op
+  let vref_mv = v(vref) * 1e3
+  echo "$&code $&vref_mv" >> trim_table.txt
+  let error = abs(vref_mv - target_mv) + 1e-6 * abs(code)
+  if error < best_error
+    let best_error = error
+    let best = code
+  end
+  destroy all
+  let code = code + 1
+end
+echo "$&best" > trim_code.txt
+
+* trimmed code, the row's supply, the whole temperature range
+let word = best + 32 * (best lt 0)
+let bit = 0
+while bit < 5
+  let value = level * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
+  alter vtrim$&bit dc = $&value
+  let bit = bit + 1
+end
+alter vdd dc = $&row_vdd
+dc temp -40 125 5
+wrdata tc_sweep.txt v(vref)
+.endc
+.end

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked concrete cases through it by
+hand and reported the faults they could show. The plan was then changed as the
+fix column says, and no limit was eased. A second reading of the plan added
+R12 to R14, again by hand. The last column names the row, bench or run that
+covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
+locked limits it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A Miller NMOS second stage holds VG to VSS above the dominant pole, so
+       VDD ripple lands on the mirror's VSG. Rejection at 10 kHz is then about
+       25 dB against the 40 dB row.
+     - serious
+     - The second stage drives the mirror's diode-connected master, so VG
+       follows VDD by itself. Cc runs from VG to the first-stage output.
+     - psrr_10k at every corner, psrr_dc (stretch)
+   * - R2
+     - In the zero-current state a start-up that pulls NB down starts nothing,
+       and one that releases on VA passing 0.5 V lets go near VDD = 1 V, before
+       the bias or the amplifier can run.
+     - serious
+     - The start-up pulls PB and VG down through current-limited devices and
+       releases on mirrored core and bias currents. It has no latch.
+     - bias_startup and startup_settle, both ramps, both supply ends, every
+       corner; brown-out run to 1.2 V and back (own figure)
+   * - R3
+     - The npn13G2 model's TNF puts the zero-TC output near 1.04 V, so a string
+       centred by hand trims near code -8 and a high sample breaks the range.
+       A model with constant nF misses 6.6 mV at 125 C.
+     - serious
+     - R2base is set from the first typical run so that the zero-TC point sits
+       on TAP16. The model uses nF(T).
+     - trim_range, trim_range_mismatch; model_agreement (model not built yet,
+       listed as pending)
+   * - R4
+     - With an amplifier that swings VG by 1.3 V across the supply range, 70 dB
+       of gain leaves 3.1 mV at VREF, the whole line row.
+     - serious
+     - The diode master of R1 keeps VG tracking VDD, so the amplifier no longer
+       swings VG. It keeps at least 60 dB for loop gain.
+     - line_regulation at -40 and 125 C at every corner
+   * - R5
+     - At VDD = 3.6 V every HV gate that sees the full supply is 9 % over the
+       kit's 3.3 V rating, and signoff does not check device voltages.
+     - serious
+     - The mirror, the pair and the start-up stay within 3.3 V with a
+       current-limited kick. The stress bench reports the largest |VGS| and
+       |VDS| of each block.
+     - stress bench at the fast corner (own rows)
+   * - R6
+     - The shifter's worst point (ss, -40 C, VDD 3.6 V, VDDD 1.08 V) is reached
+       by no locked corner, and op or DC sweeps settle a latch that cannot
+       flip. A stuck MSB moves VREF by 96 mV.
+     - serious
+     - Each shifter flips with three times margin at that point. The startup
+       and bias_start benches run at both supply ends and hold code -1, so
+       every shifter flips in a transient with VDDD ramping.
+     - startup_settle at the slow corner and 3.6 V; the shifter's own
+       transient at its worst point
+   * - R7
+     - VDDD comes from LDOs that use VREF, so a late trim code moves VREF after
+       the settle window.
+     - serious
+     - The settle row ramps VDDD with VDD and the code present. The late-VDDD
+       sequence and the settling after a code load are figures of our own.
+     - startup_settle; code-load settling (trim block bench)
+   * - R8
+     - The offset-sized load mirror puts a doublet near 1 MHz and VB sees
+       16.1 kOhm (pole at 4.9 MHz), so a 1 MHz crossover leaves about 50
+       degrees.
+     - serious
+     - The phase budget holds every pole and the crossover stays at 0.6 to
+       0.8 MHz at every corner.
+     - phase_margin at every corner; the loop bench prints crossover and loop
+       gain
+   * - R9
+     - The offset gain is R2/R3 + 1/(nF ln 8), about 7.6, and the VTOP branch's
+       match was missing. A single Q1 gives about 61 mV untrimmed at 3 sigma.
+     - minor
+     - Q1 is two units against sixteen Q2 units. The budget is restated.
+     - untrimmed_spread (stretch); trim_accuracy over 30 samples
+   * - R10
+     - The slope budget left out the half-step PTAT residual of the trim, so
+       the planned split overran 50 ppm/C.
+     - minor
+     - Curvature (about 9), residual (up to 10) and offset at 3 sigma (about
+       21) make about 40 ppm/C.
+     - tc_box at every corner and both supply ends
+   * - R11
+     - DA and DB named both the mirror drains and the pair drains, so joining
+       ports by name fed the branch currents into the amplifier's load.
+     - minor
+     - The mirror's ports are VA, VB and VTOP. The pair's drains are OUTA and
+       OUTB.
+     - every whole-circuit bench at typical
+   * - R12
+     - With VG following VDD, Cc injects 2 pi f Cc times the ripple into the
+       first-stage output, which the pair absorbs as an offset. For the
+       planned crossover that limits 10 kHz rejection to 32 to 34 dB.
+     - serious
+     - A cmim equal to Cc from VDD to the diode-connected side of the
+       first-stage NMOS load. Its mirrored current cancels the injected one,
+       and Miller compensation stays.
+     - psrr_10k at every corner; phase_margin rechecked with the cap in place
+   * - R13
+     - A series voltage probe at VG reads T(1+r)+r, since near crossover the
+       amplifier's output and the master's input impedances are alike. A loop
+       with 45 degrees reads 70 to 80 and passes the 55 degree row.
+     - serious
+     - The loop bench injects voltage and current at the break and combines
+       them by Tian's formula, and the method is checked on a known loop with
+       equal source and load impedances.
+     - phase_margin; the known-loop case in tests/cases
+   * - R14
+     - Settling measured against the run's own final value passes a reference
+       stuck at a wrong level, for example near 0.8 V with the start-up holding
+       VG at its release threshold.
+     - serious
+     - The startup and bias_start benches first solve the conducting state at
+       the same code, supply and temperature. Settling is measured against it,
+       and a run whose record ends outside the band gives no figure and fails.
+     - startup_settle, bias_startup

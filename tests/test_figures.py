@@ -1,0 +1,218 @@
+"""Known answers for the bench figures."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import figures  # noqa: E402
+
+
+def linear_trim(base, step):
+    return {code: base + step * code for code in figures.CODES}
+
+
+def test_trim_picks_nearest_code():
+    table = linear_trim(1.100, 0.006)
+    result = figures.trim_figures(table, 1.100 + 0.006 * 5 + 0.001)
+    assert result["code"] == 5
+    assert result["error_mv"] == pytest.approx(-1.0)
+    assert result["untrimmed_mv"] == pytest.approx(-31.0)
+    assert result["step_mv"] == pytest.approx(6.0)
+    assert result["margin_codes"] == 10
+
+
+def test_trim_margin_counts_from_either_end():
+    table = linear_trim(1.100, 0.006)
+    low = figures.trim_figures(table, table[-15])
+    high = figures.trim_figures(table, table[14])
+    assert (low["code"], low["margin_codes"]) == (-15, 1)
+    assert (high["code"], high["margin_codes"]) == (14, 1)
+
+
+def test_trim_largest_step_in_either_order():
+    table = linear_trim(1.100, 0.006)
+    table[3] += 0.004
+    assert figures.trim_figures(table, 1.1)["step_mv"] == pytest.approx(10.0)
+    table = linear_trim(1.100, 0.006)
+    table[-3] -= 0.004
+    assert figures.trim_figures(table, 1.1)["step_mv"] == pytest.approx(10.0)
+
+
+def test_trim_swapped_select_shows_as_large_step():
+    table = linear_trim(1.100, 0.006)
+    for code in range(-16, 16, 2):
+        table[code], table[code + 1] = table[code + 1], table[code]
+    assert figures.trim_figures(table, 1.1)["step_mv"] == pytest.approx(18.0)
+
+
+def test_trim_needs_every_code():
+    table = linear_trim(1.100, 0.006)
+    del table[7]
+    with pytest.raises(figures.BenchError):
+        figures.trim_figures(table, 1.1)
+
+
+def test_box_known_answer():
+    temperatures = [-40 + 5 * index for index in range(34)]
+    vref = [1.2 + 1e-6 * (temperature - 42.5) ** 2 for temperature in temperatures]
+    result = figures.box_figures(temperatures, vref, 1.2)
+    spread = max(vref) - min(vref)
+    assert result["box_ppm"] == pytest.approx(spread / (1.2 * 165) * 1e6)
+    assert result["error_mv"] == pytest.approx(1e3 * (max(vref) - 1.2))
+
+
+def test_box_error_keeps_sign_of_worst_side():
+    temperatures = [-40, 27, 125]
+    assert figures.box_figures(temperatures, [1.195, 1.2, 1.203], 1.2)["error_mv"] == pytest.approx(-5.0)
+    assert figures.box_figures(temperatures, [1.203, 1.2, 1.195], 1.2)["error_mv"] == pytest.approx(-5.0)
+    assert figures.box_figures(temperatures, [1.197, 1.2, 1.205], 1.2)["error_mv"] == pytest.approx(5.0)
+
+
+def test_box_needs_both_ends():
+    with pytest.raises(figures.BenchError):
+        figures.box_figures([-40, 0, 100], [1.2, 1.2, 1.2], 1.2)
+
+
+def ramp_record(settle_at, end=200e-6, step=1e-6):
+    times = [step * index for index in range(int(round(end / step)) + 1)]
+    supply = [min(3.3, 3.3 * time / 10e-6) for time in times]
+    values = [1.2 if index >= round(settle_at / step) else 0.5 for index in range(len(times))]
+    return times, supply, values
+
+
+def test_settle_known_answer():
+    times, supply, values = ramp_record(40e-6)
+    crossing = 10e-6 * 2.3 / 3.3
+    result = figures.settle_time(times, values, supply, 1.2, 0.01, 2.3, 20e-6)
+    assert result == pytest.approx(40e-6 - crossing, abs=1e-9)
+
+
+def test_settle_takes_last_excursion():
+    times, supply, values = ramp_record(30e-6)
+    values[70] = 1.1
+    result = figures.settle_time(times, values, supply, 1.2, 0.01, 2.3, 20e-6)
+    assert result == pytest.approx(71e-6 - 10e-6 * 2.3 / 3.3, abs=1e-9)
+
+
+def test_settle_fails_when_stuck_at_wrong_level():
+    times, supply, _ = ramp_record(30e-6)
+    values = [0.8] * len(times)
+    with pytest.raises(figures.BenchError):
+        figures.settle_time(times, values, supply, 1.06, 0.01, 2.3, 20e-6)
+
+
+def test_settle_fails_when_record_too_short():
+    times, supply, values = ramp_record(190e-6)
+    with pytest.raises(figures.BenchError):
+        figures.settle_time(times, values, supply, 1.2, 0.01, 2.3, 20e-6)
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def test_run_trim_from_files(tmp_path):
+    table = linear_trim(1.1, 0.006)
+    write(tmp_path, "target.txt", "1112\n")
+    write(tmp_path, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
+    write(tmp_path, "trim_code.txt", "2\n")
+    assert figures.run_trim(str(tmp_path))["code"] == 2
+
+
+def test_run_trim_refuses_disagreeing_deck(tmp_path):
+    table = linear_trim(1.1, 0.006)
+    write(tmp_path, "target.txt", "1112\n")
+    write(tmp_path, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
+    write(tmp_path, "trim_code.txt", "3\n")
+    with pytest.raises(figures.BenchError):
+        figures.run_trim(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["", "1.1 x\n", "1.1\n", "nan 1.1\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    write(tmp_path, "target.txt", "1.1\n")
+    write(tmp_path, "trim_table.txt", text)
+    with pytest.raises(figures.BenchError):
+        figures.run_trim(str(tmp_path))
+
+
+def test_missing_folder_fails_from_command_line(tmp_path):
+    assert figures.main(["figures.py", "tc", str(tmp_path / "none")]) == 1
+
+
+def test_line_known_answer_both_orders():
+    supplies = [2.3 + 0.1 * index for index in range(14)]
+    rising = [1.2 + 0.001 * index for index in range(14)]
+    assert figures.line_delta(supplies, rising) == pytest.approx(0.013)
+    assert figures.line_delta(supplies, rising[::-1]) == pytest.approx(0.013)
+
+
+def test_line_needs_whole_range():
+    with pytest.raises(figures.BenchError):
+        figures.line_delta([2.5, 3.0, 3.6], [1.2, 1.2, 1.2])
+
+
+RAW = """Title: stress
+Plotname: Transient Analysis
+Flags: real
+No. Variables: {count}
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+{names}
+Values:
+{values}
+"""
+
+
+def raw_text(devices):
+    """devices: {path: [(g, d, s) at point 0, (g, d, s) at point 1]}"""
+    names = []
+    for path in devices:
+        for suffix in ("#gp", "#di", "#si"):
+            names.append(f"v(n.{path}.nsg13_hv_nmos{suffix})")
+    lines = "\n".join(f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names))
+    values = []
+    for point in range(2):
+        row = [point * 1e-6]
+        for samples in devices.values():
+            row.extend(samples[point])
+        values.append(f" {point}\t" + "\n\t".join(f"{value:.6e}" for value in row))
+    return RAW.format(count=len(names) + 1, names=lines, values="\n".join(values))
+
+
+def test_stress_known_answer(tmp_path):
+    devices = {
+        "xdut.xamp.xm1": [(1.0, 2.0, 0.0), (3.0, 1.0, 0.5)],
+        "xdut.xtrim.xshift0.xm2": [(0.2, 3.6, 0.0), (3.4, 0.1, 0.0)],
+    }
+    write(tmp_path, "stress.raw", raw_text(devices))
+    result = figures.run_stress(str(tmp_path))
+    assert result["max_vgs_amp_v"] == pytest.approx(2.5)
+    assert result["max_vds_amp_v"] == pytest.approx(2.0)
+    assert result["max_vgs_trim_v"] == pytest.approx(3.4)
+    assert result["max_vds_trim_v"] == pytest.approx(3.6)
+    assert result["max_vgs_v"] == pytest.approx(3.4)
+    assert result["max_vds_v"] == pytest.approx(3.6)
+
+
+def test_stress_sign_does_not_matter(tmp_path):
+    devices = {"xdut.xmirror.xm1": [(0.0, 0.0, 3.3), (3.3, 3.3, 3.3)]}
+    write(tmp_path, "stress.raw", raw_text(devices))
+    result = figures.run_stress(str(tmp_path))
+    assert (result["max_vgs_mirror_v"], result["max_vds_mirror_v"]) == (pytest.approx(3.3), pytest.approx(3.3))
+
+
+def test_stress_truncated_raw_fails(tmp_path):
+    text = raw_text({"xdut.xamp.xm1": [(1.0, 2.0, 0.0), (3.0, 1.0, 0.5)]})
+    write(tmp_path, "stress.raw", text[: len(text) - 30])
+    with pytest.raises(figures.BenchError):
+        figures.run_stress(str(tmp_path))
+
+
+def test_stress_without_devices_fails(tmp_path):
+    write(tmp_path, "stress.raw", RAW.format(count=1, names="", values=" 0\t0\n 1\t1e-6").replace("\n\nValues", "\nValues"))
+    with pytest.raises(figures.BenchError):
+        figures.run_stress(str(tmp_path))
