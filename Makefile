@@ -11,6 +11,7 @@ CORNER ?= tt
 BENCHES_TT := trim tc line psrr loop startup bias_start idd stress
 
 .PHONY: all netlists typical check signoff sim clean
+.PRECIOUS: cells/%.sym
 
 all: typical
 

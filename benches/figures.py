@@ -191,35 +191,113 @@ def read_raw(path):
     return vectors
 
 
-def device_stress(vectors):
-    """Largest |VGS| and |VDS| of each block's HV MOS, from the model's inner
-    nodes v(n.PATH.nsg13_hv_Xmos#gp), #di and #si. The block is the second
-    part of PATH (xdut.xamp.xm1 gives xamp).
-    """
-    worst = {}
-    for name in vectors:
-        if not name.endswith("#gp)") or ".nsg13_hv_" not in name:
+KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined, comments and control blocks dropped."""
+    lines = []
+    control = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            control = True
             continue
-        stem = name[:-len("#gp)")]
+        if lowered.startswith(".endc"):
+            control = False
+            continue
+        if control or not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def hv_devices(text):
+    """Every kit HV MOS of the netlist as (block, drain, gate, source), with
+    nets named as ngspice names them (xdut.xamp.ncc). The block is the first
+    instance below the top level's instance (xdut.xamp gives amp).
+    """
+    definitions = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            definitions[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            definitions[current][1].append(line)
+        else:
+            top.append(line)
+
+    devices = []
+
+    def expand(lines, prefix, nets, depth):
+        if depth > 20:
+            raise BenchError("subcircuits nest too deep")
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if words[0][0].lower() != "x":
+                continue
+            name, nodes, model = words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower()
+            path = prefix + [name]
+            resolved = [nets.get(node, ".".join(prefix + [node]) if prefix else node) for node in nodes]
+            if model in KIT_MOS:
+                if len(resolved) != 4 or len(path) < 3:
+                    raise BenchError(f"{'.'.join(path)}: not a four-terminal device inside a block")
+                devices.append((path[1].lstrip("x"), resolved[0], resolved[1], resolved[2]))
+            elif model in definitions:
+                ports, body = definitions[model]
+                if len(ports) != len(resolved):
+                    raise BenchError(f"{'.'.join(path)}: {len(resolved)} nodes for {len(ports)} ports of {model}")
+                expand(body, path, dict(zip(ports, resolved)), depth + 1)
+
+    expand(top, [], {}, 0)
+    if not devices:
+        raise BenchError("no HV MOS device found in the netlist")
+    return devices
+
+
+def device_stress(devices, vectors):
+    """Largest |VGS| and |VDS| of each block over the record."""
+    length = len(vectors.get("time", []))
+
+    def voltage(net):
+        if net in ("0", "gnd"):
+            return [0.0] * length
         try:
-            gate, drain, source = (vectors[stem + suffix] for suffix in ("#gp)", "#di)", "#si)"))
+            return vectors[f"v({net})"]
         except KeyError:
-            raise BenchError(f"{stem}: inner drain or source node missing")
-        path = stem[len("v(n."):].split(".")
-        if len(path) < 3:
-            raise BenchError(f"{stem}: device outside a block")
-        block = path[1].lstrip("x")
-        vgs = max(abs(g - s) for g, s in zip(gate, source))
-        vds = max(abs(d - s) for d, s in zip(drain, source))
+            raise BenchError(f"net {net} is not in the record")
+
+    worst = {}
+    for block, drain, gate, source in devices:
+        d, g, s = voltage(drain), voltage(gate), voltage(source)
+        vgs = max(abs(a - b) for a, b in zip(g, s))
+        vds = max(abs(a - b) for a, b in zip(d, s))
         old = worst.get(block, (0.0, 0.0))
         worst[block] = (max(old[0], vgs), max(old[1], vds))
-    if not worst:
-        raise BenchError("no HV MOS device found in the record")
     return worst
 
 
 def run_stress(folder):
-    worst = device_stress(read_raw(os.path.join(folder, "stress.raw")))
+    text = ""
+    for name in ("run.sp", "cells.spice"):
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: missing")
+        with open(path) as handle:
+            text += handle.read() + "\n"
+    worst = device_stress(hv_devices(text), read_raw(os.path.join(folder, "stress.raw")))
     figures = {
         "max_vgs_v": max(vgs for vgs, _ in worst.values()),
         "max_vds_v": max(vds for _, vds in worst.values()),

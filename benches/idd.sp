@@ -1,4 +1,5 @@
 * idd: settled VDD current, middle code, from a transient
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 .include $ROOT/benches/trim_pins.inc
 
@@ -9,7 +10,9 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-tran 0.1u 300u
+* a tighter truncation estimate carries the npn13G2 thermal node through the ramp
+option trtol=1
+tran 0.1u 300u uic
 meas tran idd_avg avg i(vdd) from=250u to=300u
 meas tran vref_end avg v(vref) from=250u to=300u
 meas tran vref_low min v(vref) from=250u to=300u

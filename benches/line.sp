@@ -1,4 +1,5 @@
 * line: VREF across the supply range, middle code
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 .include $ROOT/benches/trim_pins.inc
 

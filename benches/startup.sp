@@ -1,4 +1,5 @@
 * startup: VDD and VDDD ramp together from 0 V, code -1, settling of VREF
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -15,6 +16,8 @@ bramp ramp 0 v={tramp}
 
 .control
 set num_threads=1
+* a tighter truncation estimate carries the npn13G2 thermal node through the ramp
+option trtol=1
 set wr_singlescale
 shell rm -f vref_dc.txt startup_tran.txt
 let vref_dc = 0
@@ -36,7 +39,7 @@ end
 destroy all
 
 * from every node discharged
-tran $&step $&stop 0 $&limit
+tran $&step $&stop 0 $&limit uic
 wrdata startup_tran.txt v(vdd) v(vref)
 .endc
 .end

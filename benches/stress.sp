@@ -1,4 +1,5 @@
 * stress: largest HV |VGS| and |VDS| of every block, supply ramped to {vdd}
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -14,8 +15,10 @@ cload vref 0 10p
 
 .control
 set num_threads=1
+* a tighter truncation estimate carries the npn13G2 thermal node through the ramp
+option trtol=1
 shell rm -f stress.raw
-tran 0.2u 100u 0 0.2u
+tran 0.2u 100u 0 0.2u uic
 * the model's inner gate, drain and source nodes carry each device's voltages
 linearize
 set filetype=ascii

@@ -1,4 +1,5 @@
 * tc: VREF from -40 to 125 C after a one-point trim at 27 C and 3.3 V
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 .include $ROOT/benches/trim_pins.inc
 

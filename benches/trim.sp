@@ -1,4 +1,5 @@
 * trim: VREF over the 32 trim codes, the one-point trim and its range
+.include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 .include $ROOT/benches/trim_pins.inc
 

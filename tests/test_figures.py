@@ -158,61 +158,89 @@ RAW = """Title: stress
 Plotname: Transient Analysis
 Flags: real
 No. Variables: {count}
-No. Points: 2
+No. Points: {points}
 Variables:
-\t0\ttime\ttime
 {names}
 Values:
 {values}
 """
 
+NETLIST = """* stress test case
+.subckt pair VDD VSS IN OUT
+xm1 OUT IN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+xm2 OUT IN
++ VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
+.ends
+.subckt top VDD VSS A Y
+xinv VDD VSS A MID pair
+xbuf VDD VSS MID Y pair
+.ends
+xdut vdd 0 a y top
+.control
+xfake should not count
+.endc
+"""
 
-def raw_text(devices):
-    """devices: {path: [(g, d, s) at point 0, (g, d, s) at point 1]}"""
-    names = []
-    for path in devices:
-        for suffix in ("#gp", "#di", "#si"):
-            names.append(f"v(n.{path}.nsg13_hv_nmos{suffix})")
-    lines = "\n".join(f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names))
-    values = []
-    for point in range(2):
-        row = [point * 1e-6]
-        for samples in devices.values():
-            row.extend(samples[point])
-        values.append(f" {point}\t" + "\n\t".join(f"{value:.6e}" for value in row))
-    return RAW.format(count=len(names) + 1, names=lines, values="\n".join(values))
+
+def raw_text(vectors):
+    names = ["time"] + list(vectors)
+    points = len(next(iter(vectors.values())))
+    lines = "\n".join(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+                      for index, name in enumerate(names))
+    rows = []
+    for point in range(points):
+        row = [point * 1e-6] + [vectors[name][point] for name in names[1:]]
+        rows.append(f" {point}\t" + "\n\t".join(f"{value:.6e}" for value in row))
+    return RAW.format(count=len(names), points=points, names=lines, values="\n".join(rows))
+
+
+def test_hv_devices_flattens_hierarchy():
+    devices = figures.hv_devices(NETLIST)
+    assert ("inv", "xdut.mid", "a", "0") in devices
+    assert ("inv", "xdut.mid", "a", "vdd") in devices
+    assert ("buf", "y", "xdut.mid", "vdd") in devices
+    assert len(devices) == 4
+
+
+def stress_case(tmp_path, vectors):
+    write(tmp_path, "run.sp", NETLIST)
+    write(tmp_path, "cells.spice", "")
+    write(tmp_path, "stress.raw", raw_text(vectors))
+    return figures.run_stress(str(tmp_path))
 
 
 def test_stress_known_answer(tmp_path):
-    devices = {
-        "xdut.xamp.xm1": [(1.0, 2.0, 0.0), (3.0, 1.0, 0.5)],
-        "xdut.xtrim.xshift0.xm2": [(0.2, 3.6, 0.0), (3.4, 0.1, 0.0)],
-    }
-    write(tmp_path, "stress.raw", raw_text(devices))
-    result = figures.run_stress(str(tmp_path))
-    assert result["max_vgs_amp_v"] == pytest.approx(2.5)
-    assert result["max_vds_amp_v"] == pytest.approx(2.0)
-    assert result["max_vgs_trim_v"] == pytest.approx(3.4)
-    assert result["max_vds_trim_v"] == pytest.approx(3.6)
-    assert result["max_vgs_v"] == pytest.approx(3.4)
-    assert result["max_vds_v"] == pytest.approx(3.6)
+    vectors = {"v(vdd)": [3.6, 3.6], "v(a)": [0.0, 3.0], "v(xdut.mid)": [3.5, 0.1], "v(y)": [0.2, 3.4]}
+    result = stress_case(tmp_path, vectors)
+    assert result["max_vgs_inv_v"] == pytest.approx(3.6)
+    assert result["max_vds_inv_v"] == pytest.approx(3.5)
+    assert result["max_vgs_buf_v"] == pytest.approx(3.5)
+    assert result["max_vds_buf_v"] == pytest.approx(3.4)
+    assert (result["max_vgs_v"], result["max_vds_v"]) == (pytest.approx(3.6), pytest.approx(3.5))
 
 
-def test_stress_sign_does_not_matter(tmp_path):
-    devices = {"xdut.xmirror.xm1": [(0.0, 0.0, 3.3), (3.3, 3.3, 3.3)]}
-    write(tmp_path, "stress.raw", raw_text(devices))
-    result = figures.run_stress(str(tmp_path))
-    assert (result["max_vgs_mirror_v"], result["max_vds_mirror_v"]) == (pytest.approx(3.3), pytest.approx(3.3))
+def test_stress_worst_point_in_either_order(tmp_path):
+    forward = {"v(vdd)": [3.3, 3.3], "v(a)": [1.0, 2.0], "v(xdut.mid)": [1.0, 1.0], "v(y)": [1.0, 1.0]}
+    backward = {name: values[::-1] for name, values in forward.items()}
+    assert stress_case(tmp_path, forward)["max_vgs_inv_v"] == pytest.approx(2.3)
+    assert stress_case(tmp_path, backward)["max_vgs_inv_v"] == pytest.approx(2.3)
+
+
+def test_stress_missing_net_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        stress_case(tmp_path, {"v(vdd)": [3.3, 3.3], "v(a)": [0.0, 3.0], "v(y)": [0.0, 3.0]})
 
 
 def test_stress_truncated_raw_fails(tmp_path):
-    text = raw_text({"xdut.xamp.xm1": [(1.0, 2.0, 0.0), (3.0, 1.0, 0.5)]})
+    vectors = {"v(vdd)": [3.6, 3.6], "v(a)": [0.0, 3.0], "v(xdut.mid)": [3.5, 0.1], "v(y)": [0.2, 3.4]}
+    text = raw_text(vectors)
+    write(tmp_path, "run.sp", NETLIST)
+    write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", text[: len(text) - 30])
     with pytest.raises(figures.BenchError):
         figures.run_stress(str(tmp_path))
 
 
-def test_stress_without_devices_fails(tmp_path):
-    write(tmp_path, "stress.raw", RAW.format(count=1, names="", values=" 0\t0\n 1\t1e-6").replace("\n\nValues", "\nValues"))
+def test_stress_without_devices_fails():
     with pytest.raises(figures.BenchError):
-        figures.run_stress(str(tmp_path))
+        figures.hv_devices("* nothing\nr1 a 0 1k\n")

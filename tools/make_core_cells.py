@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Type out cells/ninvref_core.sch, ninvref_mirror.sch and ninvref_amp.sch from a size table.
+
+Usage: make_core_cells.py PROJECT_ROOT [key=value ...]
+Every device is placed on its own grid slot with a lab_pin on each terminal.
+The schematics are generated: change the table or the notes here, then run it again.
+"""
+import sys
+
+SIZES = {
+    # core
+    "runit_l": "9u",
+    "r3_units": 9,
+    "r2base_units": 38,
+    "r2base_trim_l": "5.4u",    # extra partial unit in R2base, empty for none
+    "pair_fingers": 4,
+    "pair_w": "30u",
+    "pair_l": "5u",
+    # mirror
+    "mir_w": "10u",
+    "mir_l": "5u",
+    "mir_branch_units": 5,
+    "mir_master_units": 4,
+    # amp
+    "load_units": 1,
+    "load_w": "20u",
+    "load_l": "20u",
+    "cs_units": 1,
+    "cs_w": "40u",
+    "cs_l": "2u",
+    "cc_w": "36u",
+    "cc_l": "36u",
+    "rz_units": 6,
+    "rz_l": "80u",
+    "psrr_cap": 1,
+}
+
+# terminal offsets, unrotated
+TERMS = {
+    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "npn": {"C": (20, -30), "B": (-20, 0), "S": (20, 0), "E": (20, 30)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
+    "cmim": {"c0": (0, -30), "c1": (0, 30)},
+}
+SYMBOL = {
+    "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
+    "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+    "npn": "sg13g2_pr/npn13G2.sym",
+    "rppd": "sg13g2_pr/rppd.sym",
+    "cmim": "sg13g2_pr/cap_cmim.sym",
+}
+
+
+def attributes(kind, name, size):
+    if kind == "nmos":
+        return f"name={name} l={size['l']} w={size['w']} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X"
+    if kind == "pmos":
+        return f"name={name} l={size['l']} w={size['w']} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
+    if kind == "npn":
+        return f"name={name} model=npn13G2 spiceprefix=X Nx=1"
+    if kind == "rppd":
+        return f"name={name} w=2e-6 l={size['l']} model=rppd body=VSS spiceprefix=X b=0 m=1"
+    if kind == "cmim":
+        return f"name={name} model=cap_cmim w={size['w']} l={size['l']} m=1 spiceprefix=X"
+    raise ValueError(kind)
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                      "T {typed out by tools/make_core_cells.py from its size table} -600 -500 0 0 0.3 0.3 {}"]
+        self.labels = 0
+        self.pins = 0
+
+    def pin(self, kind, net, x, y):
+        self.pins += 1
+        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.pins} lab={net}}}")
+
+    def device(self, kind, name, x, y, nets, size=None, note=None):
+        self.lines.append(f"C {{{SYMBOL[kind]}}} {x} {y} 0 0 {{{attributes(kind, name, size or {})}}}")
+        for terminal, (dx, dy) in TERMS[kind].items():
+            self.labels += 1
+            flip = 0 if dx < 0 else 1
+            self.lines.append(
+                f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{self.labels} lab={nets[terminal]}}}")
+        if note:
+            self.lines.append(f"T {{{note}}} {x + 60} {y - 80} 0 0 0.2 0.2 {{}}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+class Grid:
+    """Hands out slots row by row, 400 wide and 300 high."""
+
+    def __init__(self, columns, top=0):
+        self.columns = columns
+        self.index = 0
+        self.top = top
+
+    def next(self):
+        column = self.index % self.columns
+        row = self.index // self.columns
+        self.index += 1
+        return column * 400, self.top + row * 300
+
+    def new_row(self):
+        if self.index % self.columns:
+            self.index += self.columns - self.index % self.columns
+
+
+def core(s):
+    sheet = Sheet()
+    ports = [("iopin", "VSS"), ("iopin", "VA"), ("iopin", "VB"), ("iopin", "VTOP"), ("iopin", "TAIL"),
+             ("opin", "OUTA"), ("opin", "OUTB")] + [("opin", f"TAP{k}") for k in range(32)]
+    for index, (kind, net) in enumerate(ports):
+        sheet.pin(kind, net, -600, -400 + 30 * index)
+    grid = Grid(8)
+
+    # Q1, two units
+    for unit in range(2):
+        x, y = grid.next()
+        sheet.device("npn", f"Q1_{unit + 1}", x, y, {"C": "VA", "B": "VA", "E": "VSS", "S": "VSS"},
+                     note="Q1: 2 units, which halves the dVBE mismatch of a single unit" if unit == 0 else None)
+    grid.new_row()
+
+    # Q2, sixteen units
+    for unit in range(16):
+        x, y = grid.next()
+        sheet.device("npn", f"Q2_{unit + 1}", x, y, {"C": "NQ2", "B": "NQ2", "E": "VSS", "S": "VSS"},
+                     note="Q2: 16 units, N = 8 against Q1" if unit == 0 else None)
+    grid.new_row()
+
+    # Q3
+    x, y = grid.next()
+    sheet.device("npn", "Q3", x, y, {"C": "NQ3", "B": "NQ3", "E": "VSS", "S": "VSS"},
+                 note="Q3: one unit at the full 5 uA branch current")
+    grid.new_row()
+
+    unit = {"l": s["runit_l"]}
+    # R3 string from VB down to NQ2
+    count = s["r3_units"]
+    for k in range(count):
+        top = "VB" if k == 0 else f"NR3_{k}"
+        bottom = "NQ2" if k == count - 1 else f"NR3_{k + 1}"
+        x, y = grid.next()
+        sheet.device("rppd", f"R3_{k + 1}", x, y, {"P": top, "M": bottom}, unit,
+                     note=f"R3: {count} units of 1.2 kOhm, dVBE / 5 uA" if k == 0 else None)
+    grid.new_row()
+
+    # R2base from NQ3 up to TAP0
+    count = s["r2base_units"]
+    chain = [f"NR2_{k}" for k in range(1, count + (1 if s["r2base_trim_l"] else 0))]
+    nodes = ["NQ3"] + chain + ["TAP0"]
+    for k in range(len(nodes) - 1):
+        size = unit if k < count else {"l": s["r2base_trim_l"]}
+        x, y = grid.next()
+        sheet.device("rppd", f"R2B_{k + 1}", x, y, {"P": nodes[k + 1], "M": nodes[k]}, size,
+                     note="R2base: 38 units and a 5.4 um piece put the zero-TC point on TAP16" if k == 0 else None)
+    grid.new_row()
+
+    # trim steps, one unit between adjacent taps, one more up to VTOP
+    for k in range(32):
+        top = "VTOP" if k == 31 else f"TAP{k + 1}"
+        x, y = grid.next()
+        sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": f"TAP{k}"}, unit,
+                     note="trim step: one 1.2 kOhm unit, 6.1 mV at 5 uA" if k == 0 else None)
+    grid.new_row()
+
+    # input pair fingers, interleaved A and B for the cross-quad
+    pair = {"w": s["pair_w"], "l": s["pair_l"]}
+    for finger in range(s["pair_fingers"]):
+        for side, gate, drain in (("A", "VA", "OUTA"), ("B", "VB", "OUTB")):
+            x, y = grid.next()
+            sheet.device("pmos", f"M{side}_{finger + 1}", x, y, {"S": "TAIL", "G": gate, "D": drain, "B": "TAIL"},
+                         pair, note="pair: 4 fingers a side, 600 um2 for offset, W/L 6 for weak inversion and less gate capacitance" if finger == 0 and side == "A" else None)
+    return sheet.text()
+
+
+def mirror(s):
+    sheet = Sheet()
+    for index, (kind, net) in enumerate([("iopin", "VDD"), ("ipin", "VG"), ("opin", "VA"), ("opin", "VB"),
+                                         ("opin", "VTOP")]):
+        sheet.pin(kind, net, -600, -400 + 30 * index)
+    grid = Grid(5)
+    size = {"w": s["mir_w"], "l": s["mir_l"]}
+    for k in range(s["mir_master_units"]):
+        x, y = grid.next()
+        sheet.device("pmos", f"MM_{k + 1}", x, y, {"S": "VDD", "G": "VG", "D": "VG", "B": "VDD"}, size,
+                     note="master: 4 units, 4 uA of second-stage current" if k == 0 else None)
+    grid.new_row()
+    for branch in ("VA", "VB", "VTOP"):
+        for k in range(s["mir_branch_units"]):
+            x, y = grid.next()
+            sheet.device("pmos", f"M{branch}_{k + 1}", x, y, {"S": "VDD", "G": "VG", "D": branch, "B": "VDD"}, size,
+                         note=f"{branch} branch: 5 units, 250 um2 for matching, W/L 2 for gm on VG" if k == 0 else None)
+        grid.new_row()
+    return sheet.text()
+
+
+def amp(s):
+    sheet = Sheet()
+    for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "TAIL"), ("iopin", "OUTA"),
+                                         ("iopin", "OUTB"), ("opin", "VG"), ("ipin", "PB")]):
+        sheet.pin(kind, net, -600, -400 + 30 * index)
+    grid = Grid(4)
+
+    # tail, two bias units
+    for k in range(2):
+        x, y = grid.next()
+        sheet.device("pmos", f"MT_{k + 1}", x, y, {"S": "VDD", "G": "PB", "D": "TAIL", "B": "VDD"},
+                     {"w": "4u", "l": "4u"}, note="tail: two bias units, 4 uA" if k == 0 else None)
+    grid.new_row()
+
+    # NMOS load, diode on OUTA
+    load = {"w": s["load_w"], "l": s["load_l"]}
+    for k in range(s["load_units"]):
+        for side in ("A", "B"):
+            x, y = grid.next()
+            sheet.device("nmos", f"ML{side}_{k + 1}", x, y,
+                         {"D": f"OUT{side}", "G": "OUTA", "S": "VSS", "B": "VSS"}, load,
+                         note="load: 400 um2 a side for offset, L 20 um for first-stage gain" if k == 0 and side == "A" else None)
+    grid.new_row()
+
+    # second stage sinks the mirror master current
+    for k in range(s["cs_units"]):
+        x, y = grid.next()
+        sheet.device("nmos", f"MS_{k + 1}", x, y, {"D": "VG", "G": "OUTB", "S": "VSS", "B": "VSS"},
+                     {"w": s["cs_w"], "l": s["cs_l"]}, note="second stage: W/L 20 keeps 4 uA in weak inversion, gm 76 uS splits the VG pole" if k == 0 else None)
+    grid.new_row()
+
+    # Miller capacitor with its nulling resistor
+    x, y = grid.next()
+    sheet.device("cmim", "CC", x, y, {"c0": "VG", "c1": "NCC"}, {"w": s["cc_w"], "l": s["cc_l"]},
+                 note="Miller capacitor, 1.95 pF sets the crossover near 0.7 MHz")
+    count = s["rz_units"]
+    for k in range(count):
+        top = "NCC" if k == 0 else f"NRZ_{k}"
+        bottom = "OUTB" if k == count - 1 else f"NRZ_{k + 1}"
+        x, y = grid.next()
+        sheet.device("rppd", f"RZ_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
+                     note="nulling resistor: 62 kOhm, far above 1/gm2, puts a left-half-plane zero near 1.7 MHz" if k == 0 else None)
+    grid.new_row()
+
+    # supply feed-forward: cancels what CC injects into OUTB when VDD moves
+    if s["psrr_cap"]:
+        x, y = grid.next()
+        sheet.device("cmim", "CF", x, y, {"c0": "VDD", "c1": "OUTA"}, {"w": s["cc_w"], "l": s["cc_l"]},
+                     note="equal to CC: its current, mirrored into OUTB, cancels what CC injects there when VDD moves")
+    return sheet.text()
+
+
+def main():
+    root = sys.argv[1]
+    for item in sys.argv[2:]:
+        key, value = item.split("=", 1)
+        SIZES[key] = type(SIZES[key])(value) if not isinstance(SIZES[key], str) else value
+    for name, build in (("ninvref_core", core), ("ninvref_mirror", mirror), ("ninvref_amp", amp)):
+        with open(f"{root}/cells/{name}.sch", "w") as handle:
+            handle.write(build(SIZES))
+
+
+if __name__ == "__main__":
+    main()
