@@ -6,8 +6,8 @@ Usage: figures.py trim|tc|line|settle|stress [RUN_FOLDER]
 The folder defaults to $SIGNOFF_DIR. Each deck writes whitespace-separated
 tables there; this script prints the figures as "name = value" and exits
 non-zero, printing no figure, when a table is missing, short or garbled.
-The trim table and the target are in mV (echo prints six digits), the
-sweeps from wrdata in volts.
+The target and the tc deck's trim table are in mV (echo prints six
+digits), the records from wrdata in volts and seconds.
 """
 import math
 import os
@@ -108,27 +108,60 @@ def settle_time(times, values, supply, reference, tolerance, supply_level, hold)
     return max(0.0, t_settled - t_cross)
 
 
+def walk_table(times, vref, settle, slot):
+    """VREF at the end of each slot of the code walk, by code.
+
+    The walk counts up in binary from code 0 one code a slot after the
+    settling time, so slot i holds code i for i < 16 and i - 32 above.
+    """
+    if len(times) != len(vref):
+        raise BenchError("time and VREF records differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("time does not increase")
+    if slot <= 0 or settle < 0:
+        raise BenchError("the walk needs a positive slot")
+    table = {}
+    for index in range(len(CODES)):
+        moment = settle + (index + 1) * slot - 0.005 * slot
+        if moment > times[-1]:
+            raise BenchError(f"the record ends before slot {index}")
+        after = next(point for point, time in enumerate(times) if time >= moment)
+        if after == 0:
+            value = vref[0]
+        else:
+            fraction = (moment - times[after - 1]) / (times[after] - times[after - 1])
+            value = vref[after - 1] + fraction * (vref[after] - vref[after - 1])
+        table[index if index < 16 else index - 32] = value
+    return table
+
+
 def run_trim(folder):
     target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
-    rows = read_table(os.path.join(folder, "trim_table.txt"), 2)
-    table = {}
-    for code, vref_mv in rows:
-        if code != round(code) or round(code) in table:
-            raise BenchError(f"trim_table.txt: bad or repeated code {code}")
-        table[int(round(code))] = 1e-3 * vref_mv
-    chosen = os.path.join(folder, "trim_code.txt")
-    figures = trim_figures(table, target)
-    if os.path.exists(chosen) and read_value(chosen) != figures["code"]:
-        raise BenchError(f"the deck trimmed to code {read_value(chosen):g}, the table says {figures['code']}")
-    return figures
+    walk = read_table(os.path.join(folder, "walk.txt"), 2)
+    if len(walk) != 1:
+        raise BenchError("walk.txt: expected one line of settling time and slot")
+    rows = read_table(os.path.join(folder, "trim_walk.txt"), 2)
+    table = walk_table([row[0] for row in rows], [row[1] for row in rows], *walk[0])
+    return trim_figures(table, target)
 
 
 def run_tc(folder):
-    figures = run_trim(folder)
+    """The tc deck trims with one operating point a code at 27 C and 3.3 V,
+    writing code and VREF in mV, then sweeps temperature at the trimmed code.
+    """
     target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
+    table = {}
+    for code, vref_mv in read_table(os.path.join(folder, "trim_table.txt"), 2):
+        if code != round(code) or round(code) in table:
+            raise BenchError(f"trim_table.txt: bad or repeated code {code}")
+        table[int(round(code))] = 1e-3 * vref_mv
+    chosen = trim_figures(table, target)["code"]
+    if read_value(os.path.join(folder, "trim_code.txt")) != chosen:
+        raise BenchError(f"the deck trimmed to code {read_value(os.path.join(folder, 'trim_code.txt')):g}, "
+                         f"the table says {chosen}")
     rows = read_table(os.path.join(folder, "tc_sweep.txt"), 2)
     result = box_figures([row[0] for row in rows], [row[1] for row in rows], target)
-    result["code"] = figures["code"]
+    result["code"] = chosen
     return result
 
 

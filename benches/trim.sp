@@ -1,7 +1,7 @@
-* trim: VREF over the 32 trim codes, the one-point trim and its range
+* trim: VREF at each of the 32 trim codes, the one-point trim and its range
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
-.include $ROOT/benches/trim_pins.inc
+.include $ROOT/benches/trim_walk.inc
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -11,33 +11,16 @@ btarget target 0 v={vref_target}
 
 .control
 set num_threads=1
-shell rm -f trim_table.txt target.txt
-let level = 0
-let target_mv = 0
-let code = -16
-let word = 0
-let bit = 0
-let value = 0
+set wr_singlescale
+shell rm -f target.txt walk.txt trim_walk.txt
 
-* middle code first, which also gives VDDD and the target
 op
-let level = v(vddd)
 let target_mv = v(target) * 1e3
 echo "$&target_mv" > target.txt
+echo "$&v(settle) $&v(slot)" > walk.txt
 destroy all
-while code < 16
-  let word = code + 32 * (code lt 0)
-  let bit = 0
-  while bit < 5
-    let value = level * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
-    alter vtrim$&bit dc = $&value
-    let bit = bit + 1
-  end
-  op
-  let vref_mv = v(vref) * 1e3
-  echo "$&code $&vref_mv" >> trim_table.txt
-  destroy all
-  let code = code + 1
-end
+
+tran 0.5u 350u
+wrdata trim_walk.txt v(vref)
 .endc
 .end

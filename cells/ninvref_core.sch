@@ -173,7 +173,7 @@ C {lab_pin.sym} 0 1530 0 1 {name=l94 lab=NQ2}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R2B_1 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l95 lab=NR2_1}
 C {lab_pin.sym} 0 1830 0 1 {name=l96 lab=NQ3}
-T {R2base: 38 units and a 5.4 um piece put the zero-TC point on TAP16} 60 1720 0 0 0.2 0.2 {}
+T {R2base: 39 units and a 6.5u piece put the zero-TC point on TAP16} 60 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=R2B_2 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1770 0 1 {name=l97 lab=NR2_2}
 C {lab_pin.sym} 400 1830 0 1 {name=l98 lab=NR2_1}
@@ -285,144 +285,147 @@ C {lab_pin.sym} 1600 3030 0 1 {name=l168 lab=NR2_36}
 C {sg13g2_pr/rppd.sym} 2000 3000 0 0 {name=R2B_38 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2970 0 1 {name=l169 lab=NR2_38}
 C {lab_pin.sym} 2000 3030 0 1 {name=l170 lab=NR2_37}
-C {sg13g2_pr/rppd.sym} 2400 3000 0 0 {name=R2B_39 w=2e-6 l=5.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 2970 0 1 {name=l171 lab=TAP0}
+C {sg13g2_pr/rppd.sym} 2400 3000 0 0 {name=R2B_39 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2970 0 1 {name=l171 lab=NR2_39}
 C {lab_pin.sym} 2400 3030 0 1 {name=l172 lab=NR2_38}
-C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RS_1 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3270 0 1 {name=l173 lab=TAP1}
-C {lab_pin.sym} 0 3330 0 1 {name=l174 lab=TAP0}
-T {trim step: one 1.2 kOhm unit, 6.1 mV at 5 uA} 60 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=RS_2 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 3270 0 1 {name=l175 lab=TAP2}
-C {lab_pin.sym} 400 3330 0 1 {name=l176 lab=TAP1}
-C {sg13g2_pr/rppd.sym} 800 3300 0 0 {name=RS_3 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3270 0 1 {name=l177 lab=TAP3}
-C {lab_pin.sym} 800 3330 0 1 {name=l178 lab=TAP2}
-C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=RS_4 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 3270 0 1 {name=l179 lab=TAP4}
-C {lab_pin.sym} 1200 3330 0 1 {name=l180 lab=TAP3}
-C {sg13g2_pr/rppd.sym} 1600 3300 0 0 {name=RS_5 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 3270 0 1 {name=l181 lab=TAP5}
-C {lab_pin.sym} 1600 3330 0 1 {name=l182 lab=TAP4}
-C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=RS_6 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 3270 0 1 {name=l183 lab=TAP6}
-C {lab_pin.sym} 2000 3330 0 1 {name=l184 lab=TAP5}
-C {sg13g2_pr/rppd.sym} 2400 3300 0 0 {name=RS_7 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 3270 0 1 {name=l185 lab=TAP7}
-C {lab_pin.sym} 2400 3330 0 1 {name=l186 lab=TAP6}
-C {sg13g2_pr/rppd.sym} 2800 3300 0 0 {name=RS_8 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 3270 0 1 {name=l187 lab=TAP8}
-C {lab_pin.sym} 2800 3330 0 1 {name=l188 lab=TAP7}
-C {sg13g2_pr/rppd.sym} 0 3600 0 0 {name=RS_9 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3570 0 1 {name=l189 lab=TAP9}
-C {lab_pin.sym} 0 3630 0 1 {name=l190 lab=TAP8}
-C {sg13g2_pr/rppd.sym} 400 3600 0 0 {name=RS_10 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 3570 0 1 {name=l191 lab=TAP10}
-C {lab_pin.sym} 400 3630 0 1 {name=l192 lab=TAP9}
-C {sg13g2_pr/rppd.sym} 800 3600 0 0 {name=RS_11 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3570 0 1 {name=l193 lab=TAP11}
-C {lab_pin.sym} 800 3630 0 1 {name=l194 lab=TAP10}
-C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=RS_12 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 3570 0 1 {name=l195 lab=TAP12}
-C {lab_pin.sym} 1200 3630 0 1 {name=l196 lab=TAP11}
-C {sg13g2_pr/rppd.sym} 1600 3600 0 0 {name=RS_13 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 3570 0 1 {name=l197 lab=TAP13}
-C {lab_pin.sym} 1600 3630 0 1 {name=l198 lab=TAP12}
-C {sg13g2_pr/rppd.sym} 2000 3600 0 0 {name=RS_14 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 3570 0 1 {name=l199 lab=TAP14}
-C {lab_pin.sym} 2000 3630 0 1 {name=l200 lab=TAP13}
-C {sg13g2_pr/rppd.sym} 2400 3600 0 0 {name=RS_15 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 3570 0 1 {name=l201 lab=TAP15}
-C {lab_pin.sym} 2400 3630 0 1 {name=l202 lab=TAP14}
-C {sg13g2_pr/rppd.sym} 2800 3600 0 0 {name=RS_16 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 3570 0 1 {name=l203 lab=TAP16}
-C {lab_pin.sym} 2800 3630 0 1 {name=l204 lab=TAP15}
-C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RS_17 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3870 0 1 {name=l205 lab=TAP17}
-C {lab_pin.sym} 0 3930 0 1 {name=l206 lab=TAP16}
-C {sg13g2_pr/rppd.sym} 400 3900 0 0 {name=RS_18 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 3870 0 1 {name=l207 lab=TAP18}
-C {lab_pin.sym} 400 3930 0 1 {name=l208 lab=TAP17}
-C {sg13g2_pr/rppd.sym} 800 3900 0 0 {name=RS_19 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3870 0 1 {name=l209 lab=TAP19}
-C {lab_pin.sym} 800 3930 0 1 {name=l210 lab=TAP18}
-C {sg13g2_pr/rppd.sym} 1200 3900 0 0 {name=RS_20 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 3870 0 1 {name=l211 lab=TAP20}
-C {lab_pin.sym} 1200 3930 0 1 {name=l212 lab=TAP19}
-C {sg13g2_pr/rppd.sym} 1600 3900 0 0 {name=RS_21 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 3870 0 1 {name=l213 lab=TAP21}
-C {lab_pin.sym} 1600 3930 0 1 {name=l214 lab=TAP20}
-C {sg13g2_pr/rppd.sym} 2000 3900 0 0 {name=RS_22 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 3870 0 1 {name=l215 lab=TAP22}
-C {lab_pin.sym} 2000 3930 0 1 {name=l216 lab=TAP21}
-C {sg13g2_pr/rppd.sym} 2400 3900 0 0 {name=RS_23 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 3870 0 1 {name=l217 lab=TAP23}
-C {lab_pin.sym} 2400 3930 0 1 {name=l218 lab=TAP22}
-C {sg13g2_pr/rppd.sym} 2800 3900 0 0 {name=RS_24 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 3870 0 1 {name=l219 lab=TAP24}
-C {lab_pin.sym} 2800 3930 0 1 {name=l220 lab=TAP23}
-C {sg13g2_pr/rppd.sym} 0 4200 0 0 {name=RS_25 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4170 0 1 {name=l221 lab=TAP25}
-C {lab_pin.sym} 0 4230 0 1 {name=l222 lab=TAP24}
-C {sg13g2_pr/rppd.sym} 400 4200 0 0 {name=RS_26 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 4170 0 1 {name=l223 lab=TAP26}
-C {lab_pin.sym} 400 4230 0 1 {name=l224 lab=TAP25}
-C {sg13g2_pr/rppd.sym} 800 4200 0 0 {name=RS_27 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 4170 0 1 {name=l225 lab=TAP27}
-C {lab_pin.sym} 800 4230 0 1 {name=l226 lab=TAP26}
-C {sg13g2_pr/rppd.sym} 1200 4200 0 0 {name=RS_28 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 4170 0 1 {name=l227 lab=TAP28}
-C {lab_pin.sym} 1200 4230 0 1 {name=l228 lab=TAP27}
-C {sg13g2_pr/rppd.sym} 1600 4200 0 0 {name=RS_29 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 4170 0 1 {name=l229 lab=TAP29}
-C {lab_pin.sym} 1600 4230 0 1 {name=l230 lab=TAP28}
-C {sg13g2_pr/rppd.sym} 2000 4200 0 0 {name=RS_30 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4170 0 1 {name=l231 lab=TAP30}
-C {lab_pin.sym} 2000 4230 0 1 {name=l232 lab=TAP29}
-C {sg13g2_pr/rppd.sym} 2400 4200 0 0 {name=RS_31 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 4170 0 1 {name=l233 lab=TAP31}
-C {lab_pin.sym} 2400 4230 0 1 {name=l234 lab=TAP30}
-C {sg13g2_pr/rppd.sym} 2800 4200 0 0 {name=RS_32 w=2e-6 l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 4170 0 1 {name=l235 lab=VTOP}
-C {lab_pin.sym} 2800 4230 0 1 {name=l236 lab=TAP31}
+C {sg13g2_pr/rppd.sym} 2800 3000 0 0 {name=R2B_40 w=2e-6 l=6.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 2970 0 1 {name=l173 lab=TAP0}
+C {lab_pin.sym} 2800 3030 0 1 {name=l174 lab=NR2_39}
+C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RS_1 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3270 0 1 {name=l175 lab=TAP1}
+C {lab_pin.sym} 0 3330 0 1 {name=l176 lab=TAP0}
+T {trim step: 1.11 kOhm, 5.7 mV at 27 C, so under 8 mV at 125 C too} 60 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=RS_2 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 3270 0 1 {name=l177 lab=TAP2}
+C {lab_pin.sym} 400 3330 0 1 {name=l178 lab=TAP1}
+C {sg13g2_pr/rppd.sym} 800 3300 0 0 {name=RS_3 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3270 0 1 {name=l179 lab=TAP3}
+C {lab_pin.sym} 800 3330 0 1 {name=l180 lab=TAP2}
+C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=RS_4 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3270 0 1 {name=l181 lab=TAP4}
+C {lab_pin.sym} 1200 3330 0 1 {name=l182 lab=TAP3}
+C {sg13g2_pr/rppd.sym} 1600 3300 0 0 {name=RS_5 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3270 0 1 {name=l183 lab=TAP5}
+C {lab_pin.sym} 1600 3330 0 1 {name=l184 lab=TAP4}
+C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=RS_6 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3270 0 1 {name=l185 lab=TAP6}
+C {lab_pin.sym} 2000 3330 0 1 {name=l186 lab=TAP5}
+C {sg13g2_pr/rppd.sym} 2400 3300 0 0 {name=RS_7 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 3270 0 1 {name=l187 lab=TAP7}
+C {lab_pin.sym} 2400 3330 0 1 {name=l188 lab=TAP6}
+C {sg13g2_pr/rppd.sym} 2800 3300 0 0 {name=RS_8 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 3270 0 1 {name=l189 lab=TAP8}
+C {lab_pin.sym} 2800 3330 0 1 {name=l190 lab=TAP7}
+C {sg13g2_pr/rppd.sym} 0 3600 0 0 {name=RS_9 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3570 0 1 {name=l191 lab=TAP9}
+C {lab_pin.sym} 0 3630 0 1 {name=l192 lab=TAP8}
+C {sg13g2_pr/rppd.sym} 400 3600 0 0 {name=RS_10 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 3570 0 1 {name=l193 lab=TAP10}
+C {lab_pin.sym} 400 3630 0 1 {name=l194 lab=TAP9}
+C {sg13g2_pr/rppd.sym} 800 3600 0 0 {name=RS_11 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3570 0 1 {name=l195 lab=TAP11}
+C {lab_pin.sym} 800 3630 0 1 {name=l196 lab=TAP10}
+C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=RS_12 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3570 0 1 {name=l197 lab=TAP12}
+C {lab_pin.sym} 1200 3630 0 1 {name=l198 lab=TAP11}
+C {sg13g2_pr/rppd.sym} 1600 3600 0 0 {name=RS_13 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3570 0 1 {name=l199 lab=TAP13}
+C {lab_pin.sym} 1600 3630 0 1 {name=l200 lab=TAP12}
+C {sg13g2_pr/rppd.sym} 2000 3600 0 0 {name=RS_14 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3570 0 1 {name=l201 lab=TAP14}
+C {lab_pin.sym} 2000 3630 0 1 {name=l202 lab=TAP13}
+C {sg13g2_pr/rppd.sym} 2400 3600 0 0 {name=RS_15 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 3570 0 1 {name=l203 lab=TAP15}
+C {lab_pin.sym} 2400 3630 0 1 {name=l204 lab=TAP14}
+C {sg13g2_pr/rppd.sym} 2800 3600 0 0 {name=RS_16 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 3570 0 1 {name=l205 lab=TAP16}
+C {lab_pin.sym} 2800 3630 0 1 {name=l206 lab=TAP15}
+C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RS_17 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3870 0 1 {name=l207 lab=TAP17}
+C {lab_pin.sym} 0 3930 0 1 {name=l208 lab=TAP16}
+C {sg13g2_pr/rppd.sym} 400 3900 0 0 {name=RS_18 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 3870 0 1 {name=l209 lab=TAP18}
+C {lab_pin.sym} 400 3930 0 1 {name=l210 lab=TAP17}
+C {sg13g2_pr/rppd.sym} 800 3900 0 0 {name=RS_19 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3870 0 1 {name=l211 lab=TAP19}
+C {lab_pin.sym} 800 3930 0 1 {name=l212 lab=TAP18}
+C {sg13g2_pr/rppd.sym} 1200 3900 0 0 {name=RS_20 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3870 0 1 {name=l213 lab=TAP20}
+C {lab_pin.sym} 1200 3930 0 1 {name=l214 lab=TAP19}
+C {sg13g2_pr/rppd.sym} 1600 3900 0 0 {name=RS_21 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3870 0 1 {name=l215 lab=TAP21}
+C {lab_pin.sym} 1600 3930 0 1 {name=l216 lab=TAP20}
+C {sg13g2_pr/rppd.sym} 2000 3900 0 0 {name=RS_22 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3870 0 1 {name=l217 lab=TAP22}
+C {lab_pin.sym} 2000 3930 0 1 {name=l218 lab=TAP21}
+C {sg13g2_pr/rppd.sym} 2400 3900 0 0 {name=RS_23 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 3870 0 1 {name=l219 lab=TAP23}
+C {lab_pin.sym} 2400 3930 0 1 {name=l220 lab=TAP22}
+C {sg13g2_pr/rppd.sym} 2800 3900 0 0 {name=RS_24 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 3870 0 1 {name=l221 lab=TAP24}
+C {lab_pin.sym} 2800 3930 0 1 {name=l222 lab=TAP23}
+C {sg13g2_pr/rppd.sym} 0 4200 0 0 {name=RS_25 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4170 0 1 {name=l223 lab=TAP25}
+C {lab_pin.sym} 0 4230 0 1 {name=l224 lab=TAP24}
+C {sg13g2_pr/rppd.sym} 400 4200 0 0 {name=RS_26 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 4170 0 1 {name=l225 lab=TAP26}
+C {lab_pin.sym} 400 4230 0 1 {name=l226 lab=TAP25}
+C {sg13g2_pr/rppd.sym} 800 4200 0 0 {name=RS_27 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 4170 0 1 {name=l227 lab=TAP27}
+C {lab_pin.sym} 800 4230 0 1 {name=l228 lab=TAP26}
+C {sg13g2_pr/rppd.sym} 1200 4200 0 0 {name=RS_28 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 4170 0 1 {name=l229 lab=TAP28}
+C {lab_pin.sym} 1200 4230 0 1 {name=l230 lab=TAP27}
+C {sg13g2_pr/rppd.sym} 1600 4200 0 0 {name=RS_29 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 4170 0 1 {name=l231 lab=TAP29}
+C {lab_pin.sym} 1600 4230 0 1 {name=l232 lab=TAP28}
+C {sg13g2_pr/rppd.sym} 2000 4200 0 0 {name=RS_30 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4170 0 1 {name=l233 lab=TAP30}
+C {lab_pin.sym} 2000 4230 0 1 {name=l234 lab=TAP29}
+C {sg13g2_pr/rppd.sym} 2400 4200 0 0 {name=RS_31 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 4170 0 1 {name=l235 lab=TAP31}
+C {lab_pin.sym} 2400 4230 0 1 {name=l236 lab=TAP30}
+C {sg13g2_pr/rppd.sym} 2800 4200 0 0 {name=RS_32 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 4170 0 1 {name=l237 lab=VTOP}
+C {lab_pin.sym} 2800 4230 0 1 {name=l238 lab=TAP31}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4500 0 0 {name=MA_1 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4470 0 1 {name=l237 lab=TAIL}
-C {lab_pin.sym} -20 4500 0 0 {name=l238 lab=VA}
-C {lab_pin.sym} 20 4530 0 1 {name=l239 lab=OUTA}
-C {lab_pin.sym} 20 4500 0 1 {name=l240 lab=TAIL}
+C {lab_pin.sym} 20 4470 0 1 {name=l239 lab=TAIL}
+C {lab_pin.sym} -20 4500 0 0 {name=l240 lab=VA}
+C {lab_pin.sym} 20 4530 0 1 {name=l241 lab=OUTA}
+C {lab_pin.sym} 20 4500 0 1 {name=l242 lab=TAIL}
 T {pair: 4 fingers a side, 600 um2 for offset, W/L 6 for weak inversion and less gate capacitance} 60 4420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 4500 0 0 {name=MB_1 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4470 0 1 {name=l241 lab=TAIL}
-C {lab_pin.sym} 380 4500 0 0 {name=l242 lab=VB}
-C {lab_pin.sym} 420 4530 0 1 {name=l243 lab=OUTB}
-C {lab_pin.sym} 420 4500 0 1 {name=l244 lab=TAIL}
+C {lab_pin.sym} 420 4470 0 1 {name=l243 lab=TAIL}
+C {lab_pin.sym} 380 4500 0 0 {name=l244 lab=VB}
+C {lab_pin.sym} 420 4530 0 1 {name=l245 lab=OUTB}
+C {lab_pin.sym} 420 4500 0 1 {name=l246 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 4500 0 0 {name=MA_2 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 4470 0 1 {name=l245 lab=TAIL}
-C {lab_pin.sym} 780 4500 0 0 {name=l246 lab=VA}
-C {lab_pin.sym} 820 4530 0 1 {name=l247 lab=OUTA}
-C {lab_pin.sym} 820 4500 0 1 {name=l248 lab=TAIL}
+C {lab_pin.sym} 820 4470 0 1 {name=l247 lab=TAIL}
+C {lab_pin.sym} 780 4500 0 0 {name=l248 lab=VA}
+C {lab_pin.sym} 820 4530 0 1 {name=l249 lab=OUTA}
+C {lab_pin.sym} 820 4500 0 1 {name=l250 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4500 0 0 {name=MB_2 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 4470 0 1 {name=l249 lab=TAIL}
-C {lab_pin.sym} 1180 4500 0 0 {name=l250 lab=VB}
-C {lab_pin.sym} 1220 4530 0 1 {name=l251 lab=OUTB}
-C {lab_pin.sym} 1220 4500 0 1 {name=l252 lab=TAIL}
+C {lab_pin.sym} 1220 4470 0 1 {name=l251 lab=TAIL}
+C {lab_pin.sym} 1180 4500 0 0 {name=l252 lab=VB}
+C {lab_pin.sym} 1220 4530 0 1 {name=l253 lab=OUTB}
+C {lab_pin.sym} 1220 4500 0 1 {name=l254 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4500 0 0 {name=MA_3 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 4470 0 1 {name=l253 lab=TAIL}
-C {lab_pin.sym} 1580 4500 0 0 {name=l254 lab=VA}
-C {lab_pin.sym} 1620 4530 0 1 {name=l255 lab=OUTA}
-C {lab_pin.sym} 1620 4500 0 1 {name=l256 lab=TAIL}
+C {lab_pin.sym} 1620 4470 0 1 {name=l255 lab=TAIL}
+C {lab_pin.sym} 1580 4500 0 0 {name=l256 lab=VA}
+C {lab_pin.sym} 1620 4530 0 1 {name=l257 lab=OUTA}
+C {lab_pin.sym} 1620 4500 0 1 {name=l258 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4500 0 0 {name=MB_3 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 4470 0 1 {name=l257 lab=TAIL}
-C {lab_pin.sym} 1980 4500 0 0 {name=l258 lab=VB}
-C {lab_pin.sym} 2020 4530 0 1 {name=l259 lab=OUTB}
-C {lab_pin.sym} 2020 4500 0 1 {name=l260 lab=TAIL}
+C {lab_pin.sym} 2020 4470 0 1 {name=l259 lab=TAIL}
+C {lab_pin.sym} 1980 4500 0 0 {name=l260 lab=VB}
+C {lab_pin.sym} 2020 4530 0 1 {name=l261 lab=OUTB}
+C {lab_pin.sym} 2020 4500 0 1 {name=l262 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 4500 0 0 {name=MA_4 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 4470 0 1 {name=l261 lab=TAIL}
-C {lab_pin.sym} 2380 4500 0 0 {name=l262 lab=VA}
-C {lab_pin.sym} 2420 4530 0 1 {name=l263 lab=OUTA}
-C {lab_pin.sym} 2420 4500 0 1 {name=l264 lab=TAIL}
+C {lab_pin.sym} 2420 4470 0 1 {name=l263 lab=TAIL}
+C {lab_pin.sym} 2380 4500 0 0 {name=l264 lab=VA}
+C {lab_pin.sym} 2420 4530 0 1 {name=l265 lab=OUTA}
+C {lab_pin.sym} 2420 4500 0 1 {name=l266 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 4500 0 0 {name=MB_4 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 4470 0 1 {name=l265 lab=TAIL}
-C {lab_pin.sym} 2780 4500 0 0 {name=l266 lab=VB}
-C {lab_pin.sym} 2820 4530 0 1 {name=l267 lab=OUTB}
-C {lab_pin.sym} 2820 4500 0 1 {name=l268 lab=TAIL}
+C {lab_pin.sym} 2820 4470 0 1 {name=l267 lab=TAIL}
+C {lab_pin.sym} 2780 4500 0 0 {name=l268 lab=VB}
+C {lab_pin.sym} 2820 4530 0 1 {name=l269 lab=OUTB}
+C {lab_pin.sym} 2820 4500 0 1 {name=l270 lab=TAIL}

@@ -113,27 +113,79 @@ def write(folder, name, text):
         handle.write(text)
 
 
-def test_run_trim_from_files(tmp_path):
-    table = linear_trim(1.1, 0.006)
-    write(tmp_path, "target.txt", "1112\n")
-    write(tmp_path, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
-    write(tmp_path, "trim_code.txt", "2\n")
-    assert figures.run_trim(str(tmp_path))["code"] == 2
+def staircase(table, settle=30e-6, slot=10e-6, step=1e-8):
+    """A code walk record: VREF steps to each slot's code, with a short glitch at each edge."""
+    times, values = [], []
+    for point in range(int(round((settle + 32 * slot) / step)) + 5):
+        time = point * step
+        index = int((time - settle) // slot) if time >= settle else -1
+        code = 0 if index < 0 else (index if index < 16 else index - 32)
+        value = table[code] if index < 32 else table[-1]
+        if index >= 0 and time - settle - index * slot < 2 * step:
+            value += 0.05
+        times.append(time)
+        values.append(value)
+    return times, values
 
 
-def test_run_trim_refuses_disagreeing_deck(tmp_path):
+def test_walk_samples_each_code():
     table = linear_trim(1.1, 0.006)
-    write(tmp_path, "target.txt", "1112\n")
-    write(tmp_path, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
-    write(tmp_path, "trim_code.txt", "3\n")
+    times, values = staircase(table)
+    sampled = figures.walk_table(times, values, 30e-6, 10e-6)
+    assert sorted(sampled) == figures.CODES
+    for code in figures.CODES:
+        assert sampled[code] == pytest.approx(table[code], abs=1e-9)
+
+
+def test_walk_too_short_fails():
+    table = linear_trim(1.1, 0.006)
+    times, values = staircase(table)
     with pytest.raises(figures.BenchError):
-        figures.run_trim(str(tmp_path))
+        figures.walk_table(times[:-200], values[:-200], 30e-6, 10e-6)
+
+
+def write_walk(folder, table, target_mv):
+    times, values = staircase(table)
+    write(folder, "target.txt", f"{target_mv}\n")
+    write(folder, "walk.txt", "3e-05 1e-05\n")
+    write(folder, "trim_walk.txt", "".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values)))
+
+
+def test_run_trim_from_files(tmp_path):
+    write_walk(tmp_path, linear_trim(1.1, 0.006), 1112)
+    result = figures.run_trim(str(tmp_path))
+    assert result["code"] == 2
+    assert result["error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def write_tc(folder, code):
+    table = linear_trim(1.1, 0.006)
+    write(folder, "target.txt", "1112\n")
+    write(folder, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
+    write(folder, "trim_code.txt", f"{code}\n")
+    write(folder, "tc_sweep.txt", "".join(f"{temperature} {1.112 + 1e-5 * temperature}\n"
+                                          for temperature in range(-40, 130, 5)))
+
+
+def test_run_tc_from_files(tmp_path):
+    write_tc(tmp_path, 2)
+    result = figures.run_tc(str(tmp_path))
+    assert result["code"] == 2
+    assert result["error_mv"] == pytest.approx(1.25)
+    assert result["box_ppm"] == pytest.approx(1e-5 * 165 / (1.112 * 165) * 1e6)
+
+
+def test_run_tc_refuses_disagreeing_deck(tmp_path):
+    write_tc(tmp_path, 3)
+    with pytest.raises(figures.BenchError):
+        figures.run_tc(str(tmp_path))
 
 
 @pytest.mark.parametrize("text", ["", "1.1 x\n", "1.1\n", "nan 1.1\n"])
-def test_garbled_tables_fail(tmp_path, text):
-    write(tmp_path, "target.txt", "1.1\n")
-    write(tmp_path, "trim_table.txt", text)
+def test_garbled_records_fail(tmp_path, text):
+    write(tmp_path, "target.txt", "1100\n")
+    write(tmp_path, "walk.txt", "3e-05 1e-05\n")
+    write(tmp_path, "trim_walk.txt", text)
     with pytest.raises(figures.BenchError):
         figures.run_trim(str(tmp_path))
 

@@ -10,9 +10,10 @@ import sys
 SIZES = {
     # core
     "runit_l": "9u",
+    "step_l": "8.35u",
     "r3_units": 9,
-    "r2base_units": 38,
-    "r2base_trim_l": "5.4u",    # extra partial unit in R2base, empty for none
+    "r2base_units": 39,
+    "r2base_trim_l": "6.5u",    # extra partial unit in R2base, empty for none
     "pair_fingers": 4,
     "pair_w": "30u",
     "pair_l": "5u",
@@ -157,15 +158,16 @@ def core(s):
         size = unit if k < count else {"l": s["r2base_trim_l"]}
         x, y = grid.next()
         sheet.device("rppd", f"R2B_{k + 1}", x, y, {"P": nodes[k + 1], "M": nodes[k]}, size,
-                     note="R2base: 38 units and a 5.4 um piece put the zero-TC point on TAP16" if k == 0 else None)
+                     note=f"R2base: {count} units and a {s['r2base_trim_l']} piece put the zero-TC point on TAP16" if k == 0 else None)
     grid.new_row()
 
     # trim steps, one unit between adjacent taps, one more up to VTOP
+    step = {"l": s["step_l"]}
     for k in range(32):
         top = "VTOP" if k == 31 else f"TAP{k + 1}"
         x, y = grid.next()
-        sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": f"TAP{k}"}, unit,
-                     note="trim step: one 1.2 kOhm unit, 6.1 mV at 5 uA" if k == 0 else None)
+        sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": f"TAP{k}"}, step,
+                     note="trim step: 1.11 kOhm, 5.7 mV at 27 C, so under 8 mV at 125 C too" if k == 0 else None)
     grid.new_row()
 
     # input pair fingers, interleaved A and B for the cross-quad
