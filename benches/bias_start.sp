@@ -49,6 +49,8 @@ tran $&step $&stop 0 $&limit uic
 let tail = @n.xdut.xamp.xmt_1.nsg13_hv_pmos[ids] + @n.xdut.xamp.xmt_2.nsg13_hv_pmos[ids]
 let tail_error = abs(tail / $tail_dc - 1)
 let n_last = length(tail_error) - 1
+let final_dev_pct = tail_error[n_last] * 100
+echo "final_dev_pct = $&final_dev_pct"
 if tail_error[n_last] > 0.05
   echo "bias_start: the transient ends away from the DC state"
   quit 1

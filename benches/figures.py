@@ -181,9 +181,10 @@ def run_settle(folder):
     reference = read_value(os.path.join(folder, "vref_dc.txt"))
     rows = read_table(os.path.join(folder, "startup_tran.txt"), 3)
     times = [row[0] for row in rows]
-    seconds = settle_time(times, [row[2] for row in rows], [row[1] for row in rows],
-                          reference, 0.01, 2.3, 20e-6)
-    return {"settle_us": seconds * 1e6}
+    values = [row[2] for row in rows]
+    seconds = settle_time(times, values, [row[1] for row in rows], reference, 0.01, 2.3, 20e-6)
+    return {"settle_us": seconds * 1e6,
+            "final_dev_pct": 100 * abs(values[-1] - reference) / abs(reference)}
 
 
 def read_raw(path):
@@ -225,6 +226,7 @@ def read_raw(path):
 
 
 KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+KEPT_BLOCKS = ("mirror", "amp", "startup")
 
 
 def logical_lines(text):
@@ -322,7 +324,7 @@ def device_stress(devices, vectors):
     return worst
 
 
-def run_stress(folder):
+def run_stress(folder, kept_blocks=KEPT_BLOCKS):
     text = ""
     for name in ("run.sp", "cells.spice"):
         path = os.path.join(folder, name)
@@ -335,6 +337,11 @@ def run_stress(folder):
         "max_vgs_v": max(vgs for vgs, _ in worst.values()),
         "max_vds_v": max(vds for _, vds in worst.values()),
     }
+    # the blocks that the plan keeps within the kit's 3.3 V rating at VDD = 3.6 V
+    kept = [block for block in kept_blocks if block in worst]
+    if len(kept) != len(kept_blocks):
+        raise BenchError(f"the record lacks the blocks {sorted(set(kept_blocks) - set(kept))}")
+    figures["max_kept_v"] = max(max(worst[block]) for block in kept)
     for block in sorted(worst):
         figures[f"max_vgs_{block}_v"] = worst[block][0]
         figures[f"max_vds_{block}_v"] = worst[block][1]

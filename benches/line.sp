@@ -11,7 +11,9 @@ cload vref 0 10p
 .control
 set num_threads=1
 shell rm -f line_sweep.txt
-dc vdd 2.3 3.6 0.05
+* downwards: from scratch at 2.3 V and -40 C the operating point needed
+* ngspice's transient fallback, from 3.6 V it converges by gmin stepping
+dc vdd 3.6 2.3 -0.05
 wrdata line_sweep.txt v(vref)
 .endc
 .end

@@ -69,9 +69,27 @@ cwire_tap29 TAP29 0 4f
 cwire_tap30 TAP30 0 4f
 cwire_tap31 TAP31 0 4f
 
+* A known loop beside the circuit, measured by the same injection in the same
+* runs, checks the method at every corner: ideal parts, the driver's output
+* resistance equal to the load's input resistance (where a single series probe
+* reads 2T+1), T(s) = 1000/((1+s/2pi 1k)(1+s/2pi 1M)), crossover 786.2 kHz and
+* a margin of 51.90 degrees by hand. tests/cases/loop_known.sp is the same loop.
+rkload KB 0 10k
+gkpole1 0 KP1 KB 0 1m
+rkpole1 KP1 0 1k
+ckpole1 KP1 0 {1/(6.283185307179586*1e3*1e3)}
+gkpole2 0 KP2 KP1 0 1m
+rkpole2 KP2 0 1k
+ckpole2 KP2 0 {1/(6.283185307179586*1e6*1e3)}
+ekdrive KD 0 KP2 0 -2000
+rkdrive KD KA 10k
+vkinject KJ KA dc 0 ac 1
+vksense KJ KB dc 0
+ikinject 0 KJ dc 0 ac 0
+
 .control
 set num_threads=1
-save VGAMP VGJ VA VREF vinject#branch vsense#branch
+save VGAMP VGJ VA VREF vinject#branch vsense#branch KA KJ vkinject#branch vksense#branch
 op
 if v(VA) < 0.5
   echo "loop_gain_db = core_not_started"
@@ -85,6 +103,8 @@ end
 ac dec 50 1 1g
 alter @vinject[acmag]=0
 alter @iinject[acmag]=1
+alter @vkinject[acmag]=0
+alter @ikinject[acmag]=1
 ac dec 50 1 1g
 
 * voltage ratio from the first run, current ratio from the second
@@ -112,5 +132,21 @@ let pm_deg = 180 + phase_deg
 let loop_gain_db = tdb[0]
 echo "pm_deg = $&pm_deg"
 echo "loop_gain_db = $&loop_gain_db"
+
+* the known loop by the same formula; its margin is 51.90 degrees
+let ktv = -ac1.v(KA)/ac1.v(KJ)
+let kti = i(vkinject)/i(vksense)
+let kt = (ktv*kti - 1)/(ktv + kti + 2)
+let ktdb = db(kt)
+let ktph = 180/pi*cph(kt)
+let known_ugf_hz = -1
+meas ac known_ugf_hz when ktdb=0 fall=1
+if known_ugf_hz < 0
+  echo "method_error_deg = known_loop_no_crossover"
+  quit 1
+end
+meas ac known_phase_deg find ktph at=known_ugf_hz
+let method_error_deg = abs(180 + known_phase_deg - 51.90)
+echo "method_error_deg = $&method_error_deg"
 .endc
 .end

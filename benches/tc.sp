@@ -19,6 +19,7 @@ let target_mv = 0
 let best = 0
 let best_error = 1e9
 let code = -16
+let tap = 0
 let word = 0
 let bit = 0
 let value = 0
@@ -35,28 +36,30 @@ echo "untrimmed_corner_mv = $&untrimmed_corner_mv"
 echo "$&target_mv" > target.txt
 destroy all
 
-* one-point trim at 27 C and 3.3 V
+* one-point trim at 27 C and 3.3 V. The mux tree passes a tap to VREF with no
+* DC load, so code c gives TAP(c+16) (code 0, TAP16, is the middle); one
+* operating point reads every code, where an operating point a code fails to
+* converge from scratch at some corners. The trim bench walks the codes
+* through the mux tree itself.
 option temp=27
 alter vdd dc = 3.3
+op
+if abs(v(vref) - v(xdut.tap16)) > 1e-6
+  echo "tc: VREF at code 0 is not TAP16"
+  quit 1
+end
 while code < 16
-  let word = code + 32 * (code lt 0)
-  let bit = 0
-  while bit < 5
-    let value = level * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
-    alter vtrim$&bit dc = $&value
-    let bit = bit + 1
-  end
-  op
-  let vref_mv = v(vref) * 1e3
+  let vref_mv = v(xdut.tap$&tap) * 1e3
   echo "$&code $&vref_mv" >> trim_table.txt
   let error = abs(vref_mv - target_mv) + 1e-6 * abs(code)
   if error < best_error
     let best_error = error
     let best = code
   end
-  destroy all
   let code = code + 1
+  let tap = code + 16
 end
+destroy all
 echo "$&best" > trim_code.txt
 
 * trimmed code, the row's supply, the whole temperature range

@@ -109,7 +109,9 @@ read about 118 degrees for a loop of 75, because near crossover the amplifier's
 output impedance through Cc and the master's 1/gm are alike. The method is
 checked on a two-pole loop with equal driver and load resistance
 (``tests/cases/loop_known.sp``), where it reads the hand value of 51.9 degrees
-and a single probe reads 90.
+and a single probe reads 90. The loop bench carries the same known loop beside
+the circuit and measures it in the same ac runs, so the check runs at every
+corner.
 
 Bias and start-up
 -----------------
@@ -217,8 +219,9 @@ vddd. ``benches/figures.py`` turns what a deck writes into figures, and
        corner's temperature and supply, then the nearest code to target
      - error_mv, untrimmed_mv, step_mv, margin_codes, code
    * - tc
-     - op at the corner, then one op a code at 27 C and 3.3 V, then dc temp
-       -40 to 125 C at the trimmed code and {vdd}
+     - op at the corner, then one op at 27 C and 3.3 V that reads the 32 taps
+       (VREF at each code), then dc temp -40 to 125 C at the trimmed code and
+       {vdd}
      - untrimmed_corner_mv, box_ppm, error_mv, code
    * - line
      - dc VDD 2.3 to 3.6 V, code 0
@@ -227,21 +230,23 @@ vddd. ``benches/figures.py`` turns what a deck writes into figures, and
      - ac on VDD
      - psrr_10k_db, psrr_dc_db (1 Hz)
    * - loop
-     - two ac runs, voltage and current injection at VG
-     - pm_deg, ugf_hz, loop_gain_db
+     - two ac runs, voltage and current injection at VG and at a known loop
+       beside the circuit
+     - pm_deg, ugf_hz, loop_gain_db, method_error_deg
    * - startup
      - op of the conducting state, then VDD and VDDD ramp together from 0 V
        over {tramp}, code -1
-     - settle_us (1 % of the op's VREF)
+     - settle_us (1 % of the op's VREF), final_dev_pct
    * - bias_start
      - as startup, tail current within 5 % of the op's
-     - settle_us, startup_na
+     - settle_us, final_dev_pct, startup_na
    * - idd
      - transient to 300 us, VDD current averaged over the last 50 us
      - idd_ua
    * - stress
      - ramp to {vdd}, code -1, every HV MOS's voltages
-     - max_vgs_v, max_vds_v, and the same for each block
+     - max_vgs_v, max_vds_v, the same for each block, and max_kept_v, the
+       largest of either in the mirror, the amplifier and the start-up
 
 The trim rows read "27 C and 3.3 V". signoff runs each bench at its corner's
 own temperature and requires the deck's first analysis to be at it, so the trim
@@ -252,5 +257,40 @@ first solves the corner's own point and prints it, and then trims at 27 C and
 3.3 V as a one-point trim must.
 
 A startup or bias_start run whose transient ends away from the conducting DC
-state gives no figure and fails, so a reference stuck at a wrong level cannot
-pass by settling quickly to it.
+state gives no settling figure and fails, so a reference stuck at a wrong level
+cannot pass by settling quickly to it. The distance at the end of the run is
+also a row of our own.
+
+Rows of our own
+---------------
+
+``signoff/ninvref.toml`` adds these rows to the locked ones. Each keeps a case
+of the design review at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - case
+   * - loop_method
+     - loop.method_error_deg, the known loop's margin against 51.90 degrees
+     - at most 0.5 deg
+     - R13
+   * - startup_final
+     - startup.final_dev_pct, VREF at the end against the DC solution
+     - at most 1 %
+     - R14
+   * - bias_final
+     - bias_start.final_dev_pct, tail current at the end against the DC
+       solution
+     - at most 5 %
+     - R14
+   * - stress_kept
+     - stress.max_kept_v at VDD = 3.6 V
+     - at most 3.3 V
+     - R5
+
+The shifters and the mux tree see the full 3.6 V across gate and drain. They
+are outside stress_kept by the plan, and the datasheet will list them.

@@ -58,7 +58,8 @@ locked limits it includes.
      - The mirror, the pair and the start-up stay within 3.3 V with a
        current-limited kick. The stress bench reports the largest |VGS| and
        |VDS| of each block.
-     - stress bench at the fast corner (own rows)
+     - stress_kept (own row, VDD = 3.6 V at every corner); the stress bench
+       prints every block
    * - R6
      - The shifter's worst point (ss, -40 C, VDD 3.6 V, VDDD 1.08 V) is reached
        by no locked corner, and op or DC sweeps settle a latch that cannot
@@ -113,16 +114,19 @@ locked limits it includes.
      - A cmim equal to Cc from VDD to the diode-connected side of the
        first-stage NMOS load. Its mirrored current cancels the injected one,
        and Miller compensation stays.
-     - psrr_10k at every corner; phase_margin rechecked with the cap in place
+     - psrr_10k at every corner (59.5 dB at tt with the cap, 32 dB without,
+       psrr bench); phase_margin rechecked with the cap in place; the planted
+       fault that lands the cap on the amplifier output
    * - R13
      - A series voltage probe at VG reads T(1+r)+r, since near crossover the
        amplifier's output and the master's input impedances are alike. A loop
        with 45 degrees reads 70 to 80 and passes the 55 degree row.
      - serious
      - The loop bench injects voltage and current at the break and combines
-       them by Tian's formula, and the method is checked on a known loop with
-       equal source and load impedances.
-     - phase_margin; the known-loop case in tests/cases
+       them by Middlebrook's formula. The method is checked on a known loop
+       with equal source and load impedances.
+     - phase_margin; loop_method (own row, the known loop in every loop run);
+       the known-loop case in tests/cases
    * - R14
      - Settling measured against the run's own final value passes a reference
        stuck at a wrong level, for example near 0.8 V with the start-up holding
@@ -131,4 +135,4 @@ locked limits it includes.
      - The startup and bias_start benches first solve the conducting state at
        the same code, supply and temperature. Settling is measured against it,
        and a run whose record ends outside the band gives no figure and fails.
-     - startup_settle, bias_startup
+     - startup_settle, bias_startup; startup_final and bias_final (own rows)

@@ -120,3 +120,22 @@ The whole-circuit transients stopped with 'timestep too small' in the core's
 npn13G2 at low supply (idd at 2 us, stress at 2 us, bias_start at 1.85 us at tt
 and 3.6 V). The transient decks now run with trtol=1, and bias_start also
 limits its step to the smaller of a thousandth of the ramp and 200 ns.
+
+Trim operating points failing at the slow corner
+------------------------------------------------
+
+At ss the tc bench's op for code -16 at 27 C and 3.3 V failed after gmin and
+source stepping ('singular matrix' in the R2 string, then 'timestep too small'
+in the transient op), and later codes failed the same way. The mux tree passes
+its tap to VREF with no DC load, so the tc bench now reads all 32 codes from
+the taps of one operating point at code 0, after checking that VREF equals
+TAP16 there. The trim bench still takes every code through the mux tree in its
+transient walk.
+
+Line sweep starting on the transient fallback
+---------------------------------------------
+
+At tt and -40 C the line bench's first point, 2.3 V from scratch, converged
+only by ngspice's transient fallback after gmin and source stepping failed
+(signoff notes it). The sweep now runs from 3.6 V down, where gmin stepping
+converges at every corner (line bench, tt, slow and fast).

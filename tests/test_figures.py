@@ -254,11 +254,11 @@ def test_hv_devices_flattens_hierarchy():
     assert len(devices) == 4
 
 
-def stress_case(tmp_path, vectors):
+def stress_case(tmp_path, vectors, kept=("inv",)):
     write(tmp_path, "run.sp", NETLIST)
     write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", raw_text(vectors))
-    return figures.run_stress(str(tmp_path))
+    return figures.run_stress(str(tmp_path), kept)
 
 
 def test_stress_known_answer(tmp_path):
@@ -269,6 +269,14 @@ def test_stress_known_answer(tmp_path):
     assert result["max_vgs_buf_v"] == pytest.approx(3.5)
     assert result["max_vds_buf_v"] == pytest.approx(3.4)
     assert (result["max_vgs_v"], result["max_vds_v"]) == (pytest.approx(3.6), pytest.approx(3.5))
+    assert result["max_kept_v"] == pytest.approx(3.6)
+    assert stress_case(tmp_path, vectors, ("buf",))["max_kept_v"] == pytest.approx(3.5)
+
+
+def test_stress_needs_every_kept_block(tmp_path):
+    vectors = {"v(vdd)": [3.6, 3.6], "v(a)": [0.0, 3.0], "v(xdut.mid)": [3.5, 0.1], "v(y)": [0.2, 3.4]}
+    with pytest.raises(figures.BenchError):
+        stress_case(tmp_path, vectors, ("inv", "mirror"))
 
 
 def test_stress_worst_point_in_either_order(tmp_path):
@@ -290,9 +298,20 @@ def test_stress_truncated_raw_fails(tmp_path):
     write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", text[: len(text) - 30])
     with pytest.raises(figures.BenchError):
-        figures.run_stress(str(tmp_path))
+        figures.run_stress(str(tmp_path), ("inv",))
 
 
 def test_stress_without_devices_fails():
     with pytest.raises(figures.BenchError):
         figures.hv_devices("* nothing\nr1 a 0 1k\n")
+
+
+def test_run_settle_reports_final_distance(tmp_path):
+    times, supply, values = ramp_record(40e-6)
+    values[-1] = 1.203
+    write(tmp_path, "vref_dc.txt", "1.2\n")
+    write(tmp_path, "startup_tran.txt", "".join(f"{t:.9e} {s:.9e} {v:.9e}\n"
+                                                for t, s, v in zip(times, supply, values)))
+    result = figures.run_settle(str(tmp_path))
+    assert result["final_dev_pct"] == pytest.approx(0.25, abs=1e-6)
+    assert result["settle_us"] == pytest.approx(40 - 10 * 2.3 / 3.3, abs=1e-3)
