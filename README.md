@@ -38,37 +38,41 @@ benches.
 
 ## Results
 
-Each figure below is the worst value over the corners and the supply,
-temperature and ramp points that its row names, from one whole
-`signoff run signoff/ninvref.toml` on the schematic netlists (the run that
-`make check` makes). The corner column says where the worst value fell.
-tt is typical, 3.3 V and 27 C, slow is ss, 2.3 V and -40 C, fast is ff, 3.6 V
-and 125 C.
+Every figure below comes from one whole `signoff run signoff/ninvref.toml` on
+the schematic netlists, the run that `make check` makes. The tt column is the
+typical corner (tt, 3.3 V, 27 C), taken at the worst of the supply,
+temperature and ramp points that the row names. The last column is the worst
+value over all three corners, and where it fell. slow is ss, 2.3 V and -40 C,
+fast is ff, 3.6 V and 125 C.
 
-| row | limit | figure | corner of the worst value |
+| row | limit | tt | worst, all corners |
 |---|---|---|---|
-| trim_accuracy, 30 mismatch samples | -4 to 4 mV | -2.95 to 2.86 mV | tt |
-| untrimmed_spread (stretch), 3 sigma | 50 mV | 33.9 mV | tt |
-| trim_step | at most 8 mV | 7.70 mV (5.70 mV at tt) | fast |
-| trim_range | at least 2 codes | 14 codes | fast |
-| trim_range_mismatch | at least 2 codes | 12 codes | tt |
-| tc_box | at most 50 ppm/C | 13.1 ppm/C (8.1 at tt) | fast, 2.3 V |
-| tc_typical (stretch) | at most 25 ppm/C | 8.1 ppm/C | tt |
-| accuracy | at most 18 mV | -5.16 mV | fast, 2.3 V |
-| line_regulation | at most 4 mV | 0.34 mV | fast, 125 C |
-| psrr_10k | at least 40 dB | 58.3 dB (59.4 at tt) | slow |
-| psrr_dc (stretch) | at least 60 dB | 70.9 dB | fast |
-| phase_margin | at least 55 deg | 71.9 deg (75.1 at tt) | fast |
-| startup_settle | at most 50 us | 4.97 us | slow, 10 us ramp, 3.6 V |
-| bias_startup | at most 50 us | 0 us | every corner |
-| supply_current | at most 45 uA | 27.7 uA | tt |
+| trim_accuracy, 30 mismatch samples | -4 to 4 mV | -2.95 to 2.86 mV | tt only |
+| untrimmed_spread (stretch), 3 sigma | 50 mV | 33.9 mV | tt only |
+| trim_step | at most 8 mV | 5.70 mV | 7.70 mV, fast |
+| trim_range | at least 2 codes | 15 codes | 14 codes, fast |
+| trim_range_mismatch | at least 2 codes | 12 codes | tt only |
+| tc_box | at most 50 ppm/C | 8.06 ppm/C (3.6 V) | 13.1 ppm/C, fast, 2.3 V |
+| tc_typical (stretch) | at most 25 ppm/C | 8.12 ppm/C | tt only |
+| accuracy | at most 18 mV | -0.83 mV (2.3 V) | -5.16 mV, fast, 2.3 V |
+| line_regulation | at most 4 mV | 0.32 mV (125 C) | 0.34 mV, fast, 125 C |
+| psrr_10k | at least 40 dB | 59.4 dB | 58.3 dB, slow |
+| psrr_dc (stretch) | at least 60 dB | 85.9 dB | 70.9 dB, fast |
+| phase_margin | at least 55 deg | 75.1 deg | 71.9 deg, fast |
+| startup_settle | at most 50 us | 4.76 us (10 us ramp, 3.6 V) | 4.97 us, slow, 10 us ramp, 3.6 V |
+| bias_startup | at most 50 us | 0 us | 0 us, every corner |
+| supply_current | at most 45 uA | 27.7 uA | tt only |
 | model_agreement, logic and flow rows | | not built yet | |
 
-The project adds four rows of its own, all met in the same run: the loop
-bench's method on a known loop (0.0007 deg against 0.5), VREF and the amplifier
-bias at the end of the start-up runs against their DC solutions (under 0.001 %
-against 1 % and 5 %), and the largest HV voltage in the mirror, amplifier and
-start-up at 3.6 V (3.18 V against the kit's 3.3 V).
+The project adds four rows of its own. They hold in the same run at every
+corner.
+
+| row | limit | tt | worst, all corners |
+|---|---|---|---|
+| loop_method, known loop's margin error | at most 0.5 deg | 0.0007 deg | 0.0007 deg |
+| startup_final, VREF at the end against its DC solution | at most 1 % | 0.0004 % | 0.0005 %, slow |
+| bias_final, amplifier bias at the end against its DC solution | at most 5 % | 0.0001 % | 0.0001 %, slow |
+| stress_kept, mirror, amplifier and start-up at 3.6 V | at most 3.3 V | 2.98 V | 3.18 V, fast |
 
 `signoff/pending` lists what is not built or not met yet, with its reason.
 
