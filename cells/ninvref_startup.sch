@@ -83,6 +83,7 @@ C {lab_pin.sym} 1820 -70 0 1 {name=l38 lab=SENSE}
 T {one fifth of a mirror unit, about 180 nA at typical; in series with MP3, so both must conduct} 1740 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense diode: takes the stack current that the release compares with the trickle} 2040 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 70 0 1 {name=l39 lab=SENSE}
 C {lab_pin.sym} 2080 100 0 0 {name=l40 lab=SENSE}
 C {lab_pin.sym} 2120 100 0 1 {name=l41 lab=VSS}
