@@ -16,7 +16,7 @@ SIZES = {
     "r3_units": 9,
     "r2base_units": 39,
     "r2base_trim_l": "6.5u",    # extra partial unit in R2base, empty for none
-    "pair_fingers": 4,
+    "pair_fingers": 8,
     "pair_w": "30u",
     "pair_l": "5u",
     # mirror
@@ -25,7 +25,7 @@ SIZES = {
     "mir_branch_units": 5,
     "mir_master_units": 4,
     # amp
-    "load_units": 1,
+    "load_units": 2,
     "load_w": "20u",
     "load_l": "20u",
     "cs_units": 1,
@@ -123,7 +123,7 @@ def core(s):
         for side, gate, drain in (("A", "VA", "OUTA"), ("B", "VB", "OUTB")):
             x, y = grid.next()
             sheet.device("pmos", f"M{side}_{finger + 1}", x, y, {"S": "TAIL", "G": gate, "D": drain, "B": "TAIL"},
-                         pair, note="pair: 4 fingers a side, 600 um2 for offset, W/L 6 for weak inversion and less gate capacitance" if finger == 0 and side == "A" else None)
+                         pair, note="pair: 8 fingers a side, 1200 um2, so the offset slope left after trim stays near 7 ppm/C at 3 sigma" if finger == 0 and side == "A" else None)
     return sheet.text()
 
 
@@ -169,7 +169,7 @@ def amp(s):
             x, y = grid.next()
             sheet.device("nmos", f"ML{side}_{k + 1}", x, y,
                          {"D": f"OUT{side}", "G": "OUTA", "S": "VSS", "B": "VSS"}, load,
-                         note="load: 400 um2 a side for offset, L 20 um for first-stage gain" if k == 0 and side == "A" else None)
+                         note="load: 2 units, 800 um2 a side for offset, L 20 um for first-stage gain" if k == 0 and side == "A" else None)
     grid.new_row()
 
     # second stage sinks the mirror master current
