@@ -41,3 +41,26 @@ check: netlists
 
 clean:
 	rm -rf build
+
+# drawn core; magic runs in build/layout so that nothing of it lands elsewhere
+.PHONY: layout
+layout: build/layout/ninvref_core.gds
+
+build/layout/ninvref_core.gds: layout/ninvref_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath $<) < /dev/null > ninvref_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS"; tail -20 $(@D)/ninvref_core.log; exit 1; }
+
+# committed picture of the drawn core; PYTHON_EXE is a Python with the klayout module
+.PHONY: layout-png
+layout-png: build/layout/ninvref_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/ninvref_core_layout.png
+
+# layout rules we measure ourselves (LU.b and wide-line spacing)
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: check-rules
+check-rules: build/layout/ninvref_core.gds
+	$(PYTHON_EXE) tools/check_rules.py build/layout/ninvref_core.gds ninvref_core
