@@ -45,8 +45,12 @@ save v(vdd)
 + @n.xdut.xstartup.xmp3.nsg13_hv_pmos[ige] @n.xdut.xstartup.xmp4.nsg13_hv_pmos[ige]
 tran $&step $&stop 0 $&limit uic
 
-* the tail must end where the DC solution has it
+* tail current and start-up leakage into VG and PB
 let tail = @n.xdut.xamp.xmt_1.nsg13_hv_pmos[ids] + @n.xdut.xamp.xmt_2.nsg13_hv_pmos[ids]
+let leak = @n.xdut.xstartup.xmn2.nsg13_hv_nmos[ide] + @n.xdut.xstartup.xmn3.nsg13_hv_nmos[ide]
+let leak = leak + @n.xdut.xstartup.xmp3.nsg13_hv_pmos[ige] + @n.xdut.xstartup.xmp4.nsg13_hv_pmos[ige]
+
+* the tail must end where the DC solution has it
 let tail_error = abs(tail / $tail_dc - 1)
 let n_last = length(tail_error) - 1
 let final_dev_pct = tail_error[n_last] * 100
@@ -74,9 +78,7 @@ if settle_us < 0
   let settle_us = 0
 end
 
-* start-up leakage into VG and PB once settled
-let leak = @n.xdut.xstartup.xmn2.nsg13_hv_nmos[ide] + @n.xdut.xstartup.xmn3.nsg13_hv_nmos[ide]
-let leak = leak + @n.xdut.xstartup.xmp3.nsg13_hv_pmos[ige] + @n.xdut.xstartup.xmp4.nsg13_hv_pmos[ige]
+* leakage once settled
 let startup_na = leak[n_last] * 1e9
 
 echo "settle_us = $&settle_us"

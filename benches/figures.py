@@ -70,16 +70,42 @@ def trim_figures(table, target):
     }
 
 
+# A conducting reference sits in this band at every code that a trim can pick;
+# the zero-current state gives VREF near 0 V and flat sweeps.
+VREF_BAND = (0.9, 1.2)
+# Largest change between adjacent points of a sweep (5 C or 50 mV apart); a
+# bigger one is a jump to another solution, not a slope.
+MAX_JUMP = 3e-3
+
+
+def conducting(sweep, vref, unit):
+    """Fail unless every point of a sweep lies in the band and no two adjacent
+    points differ by more than MAX_JUMP."""
+    low, high = VREF_BAND
+    for point, value in zip(sweep, vref):
+        if not low <= value <= high:
+            raise BenchError(f"VREF {value:.4f} V at {point:g} {unit} is outside {low} to {high} V, not conducting")
+    for index in range(1, len(vref)):
+        if abs(vref[index] - vref[index - 1]) > MAX_JUMP:
+            raise BenchError(f"VREF jumps by {1e3 * (vref[index] - vref[index - 1]):.2f} mV between "
+                             f"{sweep[index - 1]:g} and {sweep[index]:g} {unit}")
+
+
 def box_figures(temperatures, vref, target):
-    """Box coefficient and the largest distance from target over a sweep."""
+    """Box coefficient and the largest distance from target over a sweep.
+
+    error_mv is the distance, signed_error_mv the same point with its sign.
+    """
     if len(temperatures) < 3:
         raise BenchError("a temperature sweep needs at least three points")
     if min(temperatures) > -40 + 1e-6 or max(temperatures) < 125 - 1e-6:
         raise BenchError("the sweep must reach -40 and 125 C")
+    order = sorted(range(len(temperatures)), key=lambda index: temperatures[index])
+    conducting([temperatures[index] for index in order], [vref[index] for index in order], "C")
     span = max(temperatures) - min(temperatures)
     box = (max(vref) - min(vref)) / (target * span) * 1e6
     error = max(vref, key=lambda value: abs(value - target)) - target
-    return {"box_ppm": box, "error_mv": 1e3 * error}
+    return {"box_ppm": box, "error_mv": 1e3 * abs(error), "signed_error_mv": 1e3 * error}
 
 
 def settle_time(times, values, supply, reference, tolerance, supply_level, hold):
@@ -146,8 +172,9 @@ def run_trim(folder):
 
 
 def run_tc(folder):
-    """The tc deck trims with one operating point a code at 27 C and 3.3 V,
-    writing code and VREF in mV, then sweeps temperature at the trimmed code.
+    """The tc deck reads every code from one operating point at 27 C and
+    3.3 V, writing code and VREF in mV, then sweeps temperature at the
+    trimmed code from 25 C up to 125 C and down to -40 C.
     """
     target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
     table = {}
@@ -156,10 +183,25 @@ def run_tc(folder):
             raise BenchError(f"trim_table.txt: bad or repeated code {code}")
         table[int(round(code))] = 1e-3 * vref_mv
     chosen = trim_figures(table, target)["code"]
-    if read_value(os.path.join(folder, "trim_code.txt")) != chosen:
-        raise BenchError(f"the deck trimmed to code {read_value(os.path.join(folder, 'trim_code.txt')):g}, "
-                         f"the table says {chosen}")
-    rows = read_table(os.path.join(folder, "tc_sweep.txt"), 2)
+    trimmed = read_value(os.path.join(folder, "trim_code.txt"))
+    # The table carries six digits, so two codes equally far from target (to
+    # 10 uV) may be told apart only in the deck, which then keeps its own.
+    if trimmed != chosen:
+        if trimmed not in table or abs(abs(table[trimmed] - target) - abs(table[chosen] - target)) > 2e-5:
+            raise BenchError(f"the deck trimmed to code {trimmed:g}, the table says {chosen}")
+        chosen = int(trimmed)
+    # two sweeps from the 25 C solution, one to each end
+    hot = read_table(os.path.join(folder, "tc_hot.txt"), 2)
+    cold = read_table(os.path.join(folder, "tc_cold.txt"), 2)
+    for name, rows, end in (("tc_hot.txt", hot, 125), ("tc_cold.txt", cold, -40)):
+        if abs(rows[0][0] - 25) > 1e-6 or abs(rows[-1][0] - end) > 1e-6:
+            raise BenchError(f"{name}: the sweep must run from 25 to {end} C")
+    start = read_value(os.path.join(folder, "tc_start.txt"))
+    for name, rows in (("tc_hot.txt", hot), ("tc_cold.txt", cold)):
+        if abs(rows[0][1] - start) > 0.5e-3:
+            raise BenchError(f"{name}: the first point reads {rows[0][1]:.5f} V, the operating point "
+                             f"at 25 C {start:.5f} V")
+    rows = cold[::-1] + hot[1:]
     result = box_figures([row[0] for row in rows], [row[1] for row in rows], target)
     result["code"] = chosen
     return result
@@ -169,6 +211,7 @@ def line_delta(supplies, vref):
     """Largest VREF change over a supply sweep that covers 2.3 to 3.6 V."""
     if min(supplies) > 2.3 + 1e-6 or max(supplies) < 3.6 - 1e-6:
         raise BenchError("the supply sweep must reach 2.3 and 3.6 V")
+    conducting(supplies, vref, "V")
     return max(vref) - min(vref)
 
 
@@ -226,7 +269,8 @@ def read_raw(path):
 
 
 KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
-KEPT_BLOCKS = ("mirror", "amp", "startup")
+KEPT_BLOCKS = ("mirror", "amp", "startup", "bias", "core")
+VOLTAGES = ("vgs", "vds", "vgd", "vgb")
 
 
 def logical_lines(text):
@@ -254,7 +298,7 @@ def logical_lines(text):
 
 
 def hv_devices(text):
-    """Every kit HV MOS of the netlist as (block, drain, gate, source), with
+    """Every kit HV MOS of the netlist as (block, drain, gate, source, body), with
     nets named as ngspice names them (xdut.xamp.ncc). The block is the first
     instance below the top level's instance (xdut.xamp gives amp).
     """
@@ -289,7 +333,7 @@ def hv_devices(text):
             if model in KIT_MOS:
                 if len(resolved) != 4 or len(path) < 3:
                     raise BenchError(f"{'.'.join(path)}: not a four-terminal device inside a block")
-                devices.append((path[1].lstrip("x"), resolved[0], resolved[1], resolved[2]))
+                devices.append((path[1].lstrip("x"), *resolved))
             elif model in definitions:
                 ports, body = definitions[model]
                 if len(ports) != len(resolved):
@@ -303,7 +347,8 @@ def hv_devices(text):
 
 
 def device_stress(devices, vectors):
-    """Largest |VGS| and |VDS| of each block over the record."""
+    """Largest |VGS|, |VDS|, |VGD| and |VGB| of each block over the record,
+    as a dictionary by block and then by voltage."""
     length = len(vectors.get("time", []))
 
     def voltage(net):
@@ -314,13 +359,16 @@ def device_stress(devices, vectors):
         except KeyError:
             raise BenchError(f"net {net} is not in the record")
 
+    def largest(first, second):
+        return max(abs(a - b) for a, b in zip(first, second))
+
     worst = {}
-    for block, drain, gate, source in devices:
-        d, g, s = voltage(drain), voltage(gate), voltage(source)
-        vgs = max(abs(a - b) for a, b in zip(g, s))
-        vds = max(abs(a - b) for a, b in zip(d, s))
-        old = worst.get(block, (0.0, 0.0))
-        worst[block] = (max(old[0], vgs), max(old[1], vds))
+    for block, drain, gate, source, body in devices:
+        d, g, s, b = voltage(drain), voltage(gate), voltage(source), voltage(body)
+        found = {"vgs": largest(g, s), "vds": largest(d, s), "vgd": largest(g, d), "vgb": largest(g, b)}
+        old = worst.setdefault(block, dict.fromkeys(VOLTAGES, 0.0))
+        for kind in VOLTAGES:
+            old[kind] = max(old[kind], found[kind])
     return worst
 
 
@@ -333,18 +381,15 @@ def run_stress(folder, kept_blocks=KEPT_BLOCKS):
         with open(path) as handle:
             text += handle.read() + "\n"
     worst = device_stress(hv_devices(text), read_raw(os.path.join(folder, "stress.raw")))
-    figures = {
-        "max_vgs_v": max(vgs for vgs, _ in worst.values()),
-        "max_vds_v": max(vds for _, vds in worst.values()),
-    }
+    figures = {f"max_{kind}_v": max(block[kind] for block in worst.values()) for kind in VOLTAGES}
     # the blocks that the plan keeps within the kit's 3.3 V rating at VDD = 3.6 V
     kept = [block for block in kept_blocks if block in worst]
     if len(kept) != len(kept_blocks):
         raise BenchError(f"the record lacks the blocks {sorted(set(kept_blocks) - set(kept))}")
-    figures["max_kept_v"] = max(max(worst[block]) for block in kept)
+    figures["max_kept_v"] = max(max(worst[block].values()) for block in kept)
     for block in sorted(worst):
-        figures[f"max_vgs_{block}_v"] = worst[block][0]
-        figures[f"max_vds_{block}_v"] = worst[block][1]
+        for kind in VOLTAGES:
+            figures[f"max_{kind}_{block}_v"] = worst[block][kind]
     return figures
 
 

@@ -36,38 +36,6 @@ cwire_vtop VTOP 0 8f
 cwire_tail TAIL 0 8f
 cwire_outa OUTA 0 8f
 cwire_outb OUTB 0 8f
-cwire_tap0 TAP0 0 4f
-cwire_tap1 TAP1 0 4f
-cwire_tap2 TAP2 0 4f
-cwire_tap3 TAP3 0 4f
-cwire_tap4 TAP4 0 4f
-cwire_tap5 TAP5 0 4f
-cwire_tap6 TAP6 0 4f
-cwire_tap7 TAP7 0 4f
-cwire_tap8 TAP8 0 4f
-cwire_tap9 TAP9 0 4f
-cwire_tap10 TAP10 0 4f
-cwire_tap11 TAP11 0 4f
-cwire_tap12 TAP12 0 4f
-cwire_tap13 TAP13 0 4f
-cwire_tap14 TAP14 0 4f
-cwire_tap15 TAP15 0 4f
-cwire_tap16 TAP16 0 4f
-cwire_tap17 TAP17 0 4f
-cwire_tap18 TAP18 0 4f
-cwire_tap19 TAP19 0 4f
-cwire_tap20 TAP20 0 4f
-cwire_tap21 TAP21 0 4f
-cwire_tap22 TAP22 0 4f
-cwire_tap23 TAP23 0 4f
-cwire_tap24 TAP24 0 4f
-cwire_tap25 TAP25 0 4f
-cwire_tap26 TAP26 0 4f
-cwire_tap27 TAP27 0 4f
-cwire_tap28 TAP28 0 4f
-cwire_tap29 TAP29 0 4f
-cwire_tap30 TAP30 0 4f
-cwire_tap31 TAP31 0 4f
 
 * A known loop beside the circuit, measured by the same injection in the same
 * runs, checks the method at every corner: ideal parts, the driver's output

@@ -30,7 +30,12 @@ op
 let vref_dc = v(vref)
 let stop = v(ramp) + 150e-6
 let step = v(ramp) / 2000
-let limit = 0.5e-6
+* as in bias_start: the core's npn13G2 stall when a shifter flips at low supply
+* (timestep too small) unless the step stays below a thousandth of the ramp and 200 ns
+let limit = v(ramp) / 1000
+if limit > 200e-9
+  let limit = 200e-9
+end
 if vref_dc > 0.9 and vref_dc < 1.4
   echo "$&vref_dc" > vref_dc.txt
 else
@@ -41,5 +46,25 @@ destroy all
 * from every node discharged
 tran $&step $&stop 0 $&limit uic
 wrdata startup_tran.txt v(vdd) v(vref)
+
+* every npn13G2 is diode-connected (VCB = 0), so its VCE is its collector node
+let vce = -1
+meas tran vce max v(xdut.va)
+let vce_q2 = -1
+meas tran vce_q2 max v(xdut.xcore.nq2)
+let vce_q3 = -1
+meas tran vce_q3 max v(xdut.xcore.nq3)
+if vce < 0 or vce_q2 < 0 or vce_q3 < 0
+  echo "startup: a collector measure failed"
+  quit 1
+end
+let max_vce_v = vce
+if vce_q2 > max_vce_v
+  let max_vce_v = vce_q2
+end
+if vce_q3 > max_vce_v
+  let max_vce_v = vce_q3
+end
+echo "max_vce_v = $&max_vce_v"
 .endc
 .end

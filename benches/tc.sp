@@ -12,7 +12,7 @@ bsupply supply 0 v={vdd}
 
 .control
 set num_threads=1
-shell rm -f trim_table.txt target.txt trim_code.txt tc_sweep.txt
+shell rm -f trim_table.txt target.txt trim_code.txt tc_start.txt tc_hot.txt tc_cold.txt
 let level = 0
 let row_vdd = 0
 let target_mv = 0
@@ -70,8 +70,17 @@ while bit < 5
   alter vtrim$&bit dc = $&value
   let bit = bit + 1
 end
+* The sweeps start at 25 C and run outward. Their first point must equal this
+* operating point, because a sweep's first point once came out 180 mV off a
+* true solution after the code was altered (see doc/failures.rst).
 alter vdd dc = $&row_vdd
-dc temp -40 125 5
-wrdata tc_sweep.txt v(vref)
+option temp=25
+op
+echo "$&v(vref)" > tc_start.txt
+destroy all
+dc temp 25 125 5
+wrdata tc_hot.txt v(vref)
+dc temp 25 -40 -5
+wrdata tc_cold.txt v(vref)
 .endc
 .end

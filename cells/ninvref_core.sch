@@ -388,83 +388,83 @@ C {lab_pin.sym} 2400 4230 0 1 {name=l236 lab=TAP30}
 C {sg13g2_pr/rppd.sym} 2800 4200 0 0 {name=RS_32 w=2e-6 l=8.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 4170 0 1 {name=l237 lab=VTOP}
 C {lab_pin.sym} 2800 4230 0 1 {name=l238 lab=TAP31}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4500 0 0 {name=MA_1 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4500 0 0 {name=MA_1 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4470 0 1 {name=l239 lab=TAIL}
 C {lab_pin.sym} -20 4500 0 0 {name=l240 lab=VA}
 C {lab_pin.sym} 20 4530 0 1 {name=l241 lab=OUTA}
 C {lab_pin.sym} 20 4500 0 1 {name=l242 lab=TAIL}
-T {pair: 8 fingers a side, 1200 um2, so the offset slope left after trim stays near 7 ppm/C at 3 sigma} 60 4420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 4500 0 0 {name=MB_1 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pair: 8 devices a side of 3 fingers 10 um wide (the model range), 1200 um2, so the offset slope left after trim stays near 7 ppm/C at 3 sigma} 60 4420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4500 0 0 {name=MB_1 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4470 0 1 {name=l243 lab=TAIL}
 C {lab_pin.sym} 380 4500 0 0 {name=l244 lab=VB}
 C {lab_pin.sym} 420 4530 0 1 {name=l245 lab=OUTB}
 C {lab_pin.sym} 420 4500 0 1 {name=l246 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 4500 0 0 {name=MA_2 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4500 0 0 {name=MA_2 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 4470 0 1 {name=l247 lab=TAIL}
 C {lab_pin.sym} 780 4500 0 0 {name=l248 lab=VA}
 C {lab_pin.sym} 820 4530 0 1 {name=l249 lab=OUTA}
 C {lab_pin.sym} 820 4500 0 1 {name=l250 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4500 0 0 {name=MB_2 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4500 0 0 {name=MB_2 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4470 0 1 {name=l251 lab=TAIL}
 C {lab_pin.sym} 1180 4500 0 0 {name=l252 lab=VB}
 C {lab_pin.sym} 1220 4530 0 1 {name=l253 lab=OUTB}
 C {lab_pin.sym} 1220 4500 0 1 {name=l254 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4500 0 0 {name=MA_3 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4500 0 0 {name=MA_3 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 4470 0 1 {name=l255 lab=TAIL}
 C {lab_pin.sym} 1580 4500 0 0 {name=l256 lab=VA}
 C {lab_pin.sym} 1620 4530 0 1 {name=l257 lab=OUTA}
 C {lab_pin.sym} 1620 4500 0 1 {name=l258 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4500 0 0 {name=MB_3 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4500 0 0 {name=MB_3 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4470 0 1 {name=l259 lab=TAIL}
 C {lab_pin.sym} 1980 4500 0 0 {name=l260 lab=VB}
 C {lab_pin.sym} 2020 4530 0 1 {name=l261 lab=OUTB}
 C {lab_pin.sym} 2020 4500 0 1 {name=l262 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 4500 0 0 {name=MA_4 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 4500 0 0 {name=MA_4 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 4470 0 1 {name=l263 lab=TAIL}
 C {lab_pin.sym} 2380 4500 0 0 {name=l264 lab=VA}
 C {lab_pin.sym} 2420 4530 0 1 {name=l265 lab=OUTA}
 C {lab_pin.sym} 2420 4500 0 1 {name=l266 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 4500 0 0 {name=MB_4 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 4500 0 0 {name=MB_4 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 4470 0 1 {name=l267 lab=TAIL}
 C {lab_pin.sym} 2780 4500 0 0 {name=l268 lab=VB}
 C {lab_pin.sym} 2820 4530 0 1 {name=l269 lab=OUTB}
 C {lab_pin.sym} 2820 4500 0 1 {name=l270 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4800 0 0 {name=MA_5 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4800 0 0 {name=MA_5 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4770 0 1 {name=l271 lab=TAIL}
 C {lab_pin.sym} -20 4800 0 0 {name=l272 lab=VA}
 C {lab_pin.sym} 20 4830 0 1 {name=l273 lab=OUTA}
 C {lab_pin.sym} 20 4800 0 1 {name=l274 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 4800 0 0 {name=MB_5 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4800 0 0 {name=MB_5 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4770 0 1 {name=l275 lab=TAIL}
 C {lab_pin.sym} 380 4800 0 0 {name=l276 lab=VB}
 C {lab_pin.sym} 420 4830 0 1 {name=l277 lab=OUTB}
 C {lab_pin.sym} 420 4800 0 1 {name=l278 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 4800 0 0 {name=MA_6 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4800 0 0 {name=MA_6 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 4770 0 1 {name=l279 lab=TAIL}
 C {lab_pin.sym} 780 4800 0 0 {name=l280 lab=VA}
 C {lab_pin.sym} 820 4830 0 1 {name=l281 lab=OUTA}
 C {lab_pin.sym} 820 4800 0 1 {name=l282 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4800 0 0 {name=MB_6 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4800 0 0 {name=MB_6 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4770 0 1 {name=l283 lab=TAIL}
 C {lab_pin.sym} 1180 4800 0 0 {name=l284 lab=VB}
 C {lab_pin.sym} 1220 4830 0 1 {name=l285 lab=OUTB}
 C {lab_pin.sym} 1220 4800 0 1 {name=l286 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4800 0 0 {name=MA_7 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4800 0 0 {name=MA_7 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 4770 0 1 {name=l287 lab=TAIL}
 C {lab_pin.sym} 1580 4800 0 0 {name=l288 lab=VA}
 C {lab_pin.sym} 1620 4830 0 1 {name=l289 lab=OUTA}
 C {lab_pin.sym} 1620 4800 0 1 {name=l290 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4800 0 0 {name=MB_7 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4800 0 0 {name=MB_7 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4770 0 1 {name=l291 lab=TAIL}
 C {lab_pin.sym} 1980 4800 0 0 {name=l292 lab=VB}
 C {lab_pin.sym} 2020 4830 0 1 {name=l293 lab=OUTB}
 C {lab_pin.sym} 2020 4800 0 1 {name=l294 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 4800 0 0 {name=MA_8 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 4800 0 0 {name=MA_8 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 4770 0 1 {name=l295 lab=TAIL}
 C {lab_pin.sym} 2380 4800 0 0 {name=l296 lab=VA}
 C {lab_pin.sym} 2420 4830 0 1 {name=l297 lab=OUTA}
 C {lab_pin.sym} 2420 4800 0 1 {name=l298 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 4800 0 0 {name=MB_8 l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 4800 0 0 {name=MB_8 l=5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 4770 0 1 {name=l299 lab=TAIL}
 C {lab_pin.sym} 2780 4800 0 0 {name=l300 lab=VB}
 C {lab_pin.sym} 2820 4830 0 1 {name=l301 lab=OUTB}

@@ -112,89 +112,98 @@ for {set row 1} {$row < 4} {incr row} {
 via via3 [expr {$q3_x + 1.7}] [expr {$q3_y + 0.6}] 0.6 0.6
 
 # ---------------------------------------------------------------------------
-# input pair: two rows of ten fingers, dummy fingers at both ends
+# input pair: two rows of eight three-finger devices, a dummy finger at each end
 
+# the rows sit in the gap between the npn and rppd arrays, and start right of
+# the VSS strap and the NQ2 and NQ3 wires down the left side
 set pair_x 100.0
-set pair_y1 54.0
-set pair_y2 18.0
-set pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 30 l 5 nf 10 guard 1]
+set pair_y1 66.0
+set pair_y2 50.0
+set pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 5 nf 26 guard 1]
 load ninvref_core
 
-# diffusions and gates of each row, left to right: T = TAIL, A/B = OUTA/OUTB or VA/VB
-set rows [list \
-    [list $pair_y1 {T T A T B T B T A T T} {T A A B B B B A A T}] \
-    [list $pair_y2 {T T B T A T A T B T T} {T B B A A A A B B T}]]
-
-set outa_x [expr {$pair_x - 29.5}]
-set tail_x [expr {$pair_x - 31.0}]
-set va_x [expr {$pair_x - 32.5}]
-set outb_x [expr {$pair_x + 29.5}]
-set vb_x [expr {$pair_x + 31.0}]
+set outa_x [expr {$pair_x - 72.5}]
+set tail_x [expr {$pair_x - 74.0}]
+set va_x [expr {$pair_x - 75.5}]
+set outb_x [expr {$pair_x + 72.5}]
+set vb_x [expr {$pair_x + 74.0}]
 
 # gate buses between the rows, VA nearest the upper row
-set bus_y(A) [expr {$pair_y1 - 16.74}]
-set bus_y(T) [expr {$pair_y1 - 17.99}]
-set bus_y(B) [expr {$pair_y1 - 19.24}]
+set bus_y(A) [expr {$pair_y1 - 6.74}]
+set bus_y(T) [expr {$pair_y1 - 7.99}]
+set bus_y(B) [expr {$pair_y1 - 9.24}]
 
-foreach row $rows {
-    lassign $row y diffusions gates
+# source and drain bus heights in a row: OUTA above, TAIL in the middle, OUTB below
+set track(A) 3.6
+set track(T) 0.0
+set track(B) -3.6
+
+foreach {y devices} [list $pair_y1 AABBBBAA $pair_y2 BBAAAABB] {
     place $pmos $pair_x $y
 
+    # gates left to right, T = TAIL for the dummies, A/B = VA or VB
+    set gates T
+    foreach side [split $devices ""] {
+        lappend gates $side $side $side
+    }
+    lappend gates T
+
     # source and drain buses across the fingers
-    rect m3 [expr {$outa_x - 0.4}] [expr {$y + 6}] [expr {$pair_x + 27.2}] [expr {$y + 9}]
-    rect m3 [expr {$tail_x - 0.4}] [expr {$y - 1.5}] [expr {$pair_x + 27.2}] [expr {$y + 1.5}]
-    rect m3 [expr {$pair_x - 27.2}] [expr {$y - 9}] [expr {$outb_x + 0.4}] [expr {$y - 6}]
-    set index 0
-    foreach net $diffusions {
-        set x [expr {$pair_x - 26.9 + 5.38*$index}]
-        switch $net {
-            T { via via2 $x $y 0.2 2.6 }
-            A { via via2 $x [expr {$y + 7.5}] 0.2 2.6 }
-            B { via via2 $x [expr {$y - 7.5}] 0.2 2.6 }
+    rect m3 [expr {$outa_x - 0.4}] [expr {$y + 2.6}] [expr {$pair_x + 70.24}] [expr {$y + 4.6}]
+    rect m3 [expr {$tail_x - 0.4}] [expr {$y - 1.0}] [expr {$pair_x + 70.24}] [expr {$y + 1.0}]
+    rect m3 [expr {$pair_x - 70.24}] [expr {$y - 4.6}] [expr {$outb_x + 0.4}] [expr {$y - 2.6}]
+
+    # Neighbouring devices of one side share their drain, so the diffusions
+    # alternate between TAIL and the drain of the gates on either side.
+    for {set index 0} {$index < 27} {incr index} {
+        set net T
+        if {$index % 2 == 0 && $index > 0 && $index < 26} {
+            set net [lindex $gates $index]
         }
-        incr index
+        set x [expr {$pair_x - 69.94 + 5.38*$index}]
+        via via2 $x [expr {$y + $track($net)}] 0.2 1.4
     }
 
     # n-well tie: the guard ring joins the outer TAIL diffusions on Metal1
-    rect m1 [expr {$pair_x - 27.49}] [expr {$y - 14.9}] [expr {$pair_x - 26.75}] [expr {$y + 14.9}]
-    rect m1 [expr {$pair_x + 26.75}] [expr {$y - 14.9}] [expr {$pair_x + 27.49}] [expr {$y + 14.9}]
+    rect m1 [expr {$pair_x - 70.53}] [expr {$y - 4.9}] [expr {$pair_x - 69.79}] [expr {$y + 4.9}]
+    rect m1 [expr {$pair_x + 69.79}] [expr {$y - 4.9}] [expr {$pair_x + 70.53}] [expr {$y + 4.9}]
 
     # gate stubs into the channel; the rows use opposite ends of each gate pad
     set index 0
     foreach net $gates {
-        set xg [expr {$pair_x - 24.21 + 5.38*$index}]
+        set xg [expr {$pair_x - 67.25 + 5.38*$index}]
         if {$y > $pair_y2} {
             set x [expr {$xg - 1.5}]
-            rect m2 [expr {$x - 0.3}] $bus_y($net) [expr {$x + 0.3}] [expr {$y - 15.1}]
+            rect m2 [expr {$x - 0.3}] $bus_y($net) [expr {$x + 0.3}] [expr {$y - 5.1}]
         } else {
             set x [expr {$xg + 1.5}]
-            rect m2 [expr {$x - 0.3}] [expr {$y + 15.1}] [expr {$x + 0.3}] $bus_y($net)
+            rect m2 [expr {$x - 0.3}] [expr {$y + 5.1}] [expr {$x + 0.3}] $bus_y($net)
         }
         via via2 $x $bus_y($net) 0.6 0.5
         incr index
     }
 
-    via via3 $outa_x [expr {$y + 7.5}] 0.6 2.0
+    via via3 $outa_x [expr {$y + $track(A)}] 0.6 2.0
     via via3 $tail_x $y 0.6 2.0
-    via via3 $outb_x [expr {$y - 7.5}] 0.6 2.0
+    via via3 $outb_x [expr {$y + $track(B)}] 0.6 2.0
 }
 
 # one n-well for both rows
-rect nwell [expr {$pair_x - 28.18}] [expr {$pair_y2 + 16.3}] [expr {$pair_x + 28.18}] [expr {$pair_y1 - 16.3}]
+rect nwell [expr {$pair_x - 71.22}] [expr {$pair_y2 + 6.3}] [expr {$pair_x + 71.22}] [expr {$pair_y1 - 6.3}]
 
-rect m3 [expr {$va_x - 0.4}] [expr {$bus_y(A) - 0.4}] [expr {$pair_x + 20.0}] [expr {$bus_y(A) + 0.4}]
-rect m3 [expr {$tail_x - 0.4}] [expr {$bus_y(T) - 0.4}] [expr {$pair_x + 26.0}] [expr {$bus_y(T) + 0.4}]
-rect m3 [expr {$pair_x - 20.0}] [expr {$bus_y(B) - 0.4}] [expr {$vb_x + 0.4}] [expr {$bus_y(B) + 0.4}]
+rect m3 [expr {$va_x - 0.4}] [expr {$bus_y(A) - 0.4}] [expr {$pair_x + 61.0}] [expr {$bus_y(A) + 0.4}]
+rect m3 [expr {$tail_x - 0.4}] [expr {$bus_y(T) - 0.4}] [expr {$pair_x + 69.2}] [expr {$bus_y(T) + 0.4}]
+rect m3 [expr {$pair_x - 61.0}] [expr {$bus_y(B) - 0.4}] [expr {$vb_x + 0.4}] [expr {$bus_y(B) + 0.4}]
 via via3 $tail_x $bus_y(T) 0.6 0.6
 via via3 $va_x $bus_y(A) 0.6 0.6
 
-rect m4 [expr {$outa_x - 0.4}] [expr {$pair_y2 + 7}] [expr {$outa_x + 0.4}] [expr {$pair_y1 + 8}]
-rect m4 [expr {$tail_x - 0.4}] [expr {$pair_y2 - 0.5}] [expr {$tail_x + 0.4}] [expr {$pair_y1 + 0.5}]
-rect m4 [expr {$outb_x - 0.4}] [expr {$pair_y2 - 8}] [expr {$outb_x + 0.4}] [expr {$pair_y1 - 7}]
+rect m4 [expr {$outa_x - 0.4}] [expr {$pair_y2 + 2.6}] [expr {$outa_x + 0.4}] [expr {$pair_y1 + 4.6}]
+rect m4 [expr {$tail_x - 0.4}] [expr {$pair_y2 - 1.0}] [expr {$tail_x + 0.4}] [expr {$pair_y1 + 1.0}]
+rect m4 [expr {$outb_x - 0.4}] [expr {$pair_y2 - 4.6}] [expr {$outb_x + 0.4}] [expr {$pair_y1 - 2.6}]
 
-# VA from the npn array
+# VA from the npn array, joining both VA units of the middle row
 set va_y [expr {$npn_y0 + 2*$npn_dy + 0.6}]
-rect m3 [expr {$npn_x0 + 3*$npn_dx + 1.3}] [expr {$va_y - 0.35}] [expr {$va_x + 0.4}] [expr {$va_y + 0.35}]
+rect m3 [expr {$va_x - 0.4}] [expr {$va_y - 0.35}] [expr {$npn_x0 + 4*$npn_dx + 2.06}] [expr {$va_y + 0.35}]
 via via3 $va_x $va_y 0.6 0.6
 rect m4 [expr {$va_x - 0.4}] [expr {$va_y - 0.4}] [expr {$va_x + 0.4}] [expr {$bus_y(A) + 0.4}]
 
@@ -352,8 +361,8 @@ foreach {kind y_exit x_down} $exits {
 rect m4 [expr {$npn_x0 - 0.4}] [expr {$npn_y0 + $npn_dy - 1.0}] [expr {$npn_x0 + 0.4}] 73.4
 rect m4 [expr {$q3_x + 1.3}] [expr {$q3_y + 0.2}] [expr {$q3_x + 2.1}] 72.4
 
-# VSS: the resistor ring joins the npn ring
-set vss_x 45.0
+# VSS: the resistor ring joins the npn ring, left of the pair
+set vss_x 24.05
 rect m2 [expr {$vss_x - 0.25}] [lindex $npn_ring 3] [expr {$vss_x + 0.25}] [lindex $res_ring 1]
 via via1 $vss_x [lindex $npn_ring 3] 0.3 0.3
 via via1 $vss_x [lindex $res_ring 1] 0.3 0.3
@@ -365,9 +374,9 @@ pin VSS m2 [expr {$vss_x - 0.25}] 55.0 [expr {$vss_x + 0.25}] 56.0
 pin VA m4 [expr {$va_x - 0.4}] 28.0 [expr {$va_x + 0.4}] 29.0
 pin VB m4 [expr {$vb_x - 0.4}] 80.0 [expr {$vb_x + 0.4}] 81.0
 pin VTOP m2 [expr {[side_x 2 S] - 0.25}] 71.5 [expr {[side_x 2 S] + 0.25}] 72.5
-pin TAIL m4 [expr {$tail_x - 0.4}] 30.0 [expr {$tail_x + 0.4}] 31.0
-pin OUTA m4 [expr {$outa_x - 0.4}] 40.0 [expr {$outa_x + 0.4}] 41.0
-pin OUTB m4 [expr {$outb_x - 0.4}] 30.0 [expr {$outb_x + 0.4}] 31.0
+pin TAIL m4 [expr {$tail_x - 0.4}] 52.0 [expr {$tail_x + 0.4}] 53.0
+pin OUTA m4 [expr {$outa_x - 0.4}] 60.0 [expr {$outa_x + 0.4}] 61.0
+pin OUTB m4 [expr {$outb_x - 0.4}] 55.0 [expr {$outb_x + 0.4}] 56.0
 
 set order {VSS VA VB VTOP TAIL OUTA OUTB}
 for {set tap 0} {$tap < 32} {incr tap} {

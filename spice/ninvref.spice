@@ -21,36 +21,4 @@ cwire_vtop VTOP VSS 8f
 cwire_tail TAIL VSS 8f
 cwire_outa OUTA VSS 8f
 cwire_outb OUTB VSS 8f
-cwire_tap0 TAP0 VSS 4f
-cwire_tap1 TAP1 VSS 4f
-cwire_tap2 TAP2 VSS 4f
-cwire_tap3 TAP3 VSS 4f
-cwire_tap4 TAP4 VSS 4f
-cwire_tap5 TAP5 VSS 4f
-cwire_tap6 TAP6 VSS 4f
-cwire_tap7 TAP7 VSS 4f
-cwire_tap8 TAP8 VSS 4f
-cwire_tap9 TAP9 VSS 4f
-cwire_tap10 TAP10 VSS 4f
-cwire_tap11 TAP11 VSS 4f
-cwire_tap12 TAP12 VSS 4f
-cwire_tap13 TAP13 VSS 4f
-cwire_tap14 TAP14 VSS 4f
-cwire_tap15 TAP15 VSS 4f
-cwire_tap16 TAP16 VSS 4f
-cwire_tap17 TAP17 VSS 4f
-cwire_tap18 TAP18 VSS 4f
-cwire_tap19 TAP19 VSS 4f
-cwire_tap20 TAP20 VSS 4f
-cwire_tap21 TAP21 VSS 4f
-cwire_tap22 TAP22 VSS 4f
-cwire_tap23 TAP23 VSS 4f
-cwire_tap24 TAP24 VSS 4f
-cwire_tap25 TAP25 VSS 4f
-cwire_tap26 TAP26 VSS 4f
-cwire_tap27 TAP27 VSS 4f
-cwire_tap28 TAP28 VSS 4f
-cwire_tap29 TAP29 VSS 4f
-cwire_tap30 TAP30 VSS 4f
-cwire_tap31 TAP31 VSS 4f
 .ends ninvref

@@ -55,23 +55,51 @@ def test_trim_needs_every_code():
 
 def test_box_known_answer():
     temperatures = [-40 + 5 * index for index in range(34)]
-    vref = [1.2 + 1e-6 * (temperature - 42.5) ** 2 for temperature in temperatures]
-    result = figures.box_figures(temperatures, vref, 1.2)
+    vref = [1.04 + 1e-6 * (temperature - 42.5) ** 2 for temperature in temperatures]
+    result = figures.box_figures(temperatures, vref, 1.04)
     spread = max(vref) - min(vref)
-    assert result["box_ppm"] == pytest.approx(spread / (1.2 * 165) * 1e6)
-    assert result["error_mv"] == pytest.approx(1e3 * (max(vref) - 1.2))
+    assert result["box_ppm"] == pytest.approx(spread / (1.04 * 165) * 1e6)
+    assert result["error_mv"] == pytest.approx(1e3 * (max(vref) - 1.04))
 
 
-def test_box_error_keeps_sign_of_worst_side():
-    temperatures = [-40, 27, 125]
-    assert figures.box_figures(temperatures, [1.195, 1.2, 1.203], 1.2)["error_mv"] == pytest.approx(-5.0)
-    assert figures.box_figures(temperatures, [1.203, 1.2, 1.195], 1.2)["error_mv"] == pytest.approx(-5.0)
-    assert figures.box_figures(temperatures, [1.197, 1.2, 1.205], 1.2)["error_mv"] == pytest.approx(5.0)
+def sloped(low, high):
+    """A dense sweep from -40 to 125 C running linearly from low to high."""
+    temperatures = [-40 + 5 * index for index in range(34)]
+    return temperatures, [low + (high - low) * (temperature + 40) / 165 for temperature in temperatures]
+
+
+def test_box_error_is_the_distance_with_the_sign_kept_apart():
+    # the far end is 5 mV below target in the first two, 5 mV above in the third
+    for low, high, signed in ((1.035, 1.043, -5.0), (1.043, 1.035, -5.0), (1.037, 1.045, 5.0)):
+        result = figures.box_figures(*sloped(low, high), 1.04)
+        assert result["error_mv"] == pytest.approx(5.0)
+        assert result["signed_error_mv"] == pytest.approx(signed)
 
 
 def test_box_needs_both_ends():
     with pytest.raises(figures.BenchError):
-        figures.box_figures([-40, 0, 100], [1.2, 1.2, 1.2], 1.2)
+        figures.box_figures([-40, 0, 100], [1.04, 1.04, 1.04], 1.04)
+
+
+def test_dead_reference_fails_tc_and_line():
+    temperatures, _ = sloped(0, 0)
+    with pytest.raises(figures.BenchError, match="not conducting"):
+        figures.box_figures(temperatures, [1e-6] * len(temperatures), 1.04)
+    supplies = [2.3 + 0.05 * index for index in range(27)]
+    with pytest.raises(figures.BenchError, match="not conducting"):
+        figures.line_delta(supplies, [1e-6] * len(supplies))
+
+
+def test_false_first_point_fails():
+    # the slow-corner sample that read 1.2646 V at -40 C and 1.0472 V at -35 C
+    temperatures, vref = sloped(1.039, 1.039)
+    vref[0], vref[1] = 1.2646, 1.0472
+    with pytest.raises(figures.BenchError):
+        figures.box_figures(temperatures, vref, 1.0429)
+    # a jump inside the band fails too
+    vref[0], vref[1] = 1.10, 1.039
+    with pytest.raises(figures.BenchError, match="jumps"):
+        figures.box_figures(temperatures, vref, 1.0429)
 
 
 def ramp_record(settle_at, end=200e-6, step=1e-6):
@@ -163,8 +191,11 @@ def write_tc(folder, code):
     write(folder, "target.txt", "1112\n")
     write(folder, "trim_table.txt", "".join(f"{code} {1e3 * table[code]}\n" for code in figures.CODES))
     write(folder, "trim_code.txt", f"{code}\n")
-    write(folder, "tc_sweep.txt", "".join(f"{temperature} {1.112 + 1e-5 * temperature}\n"
-                                          for temperature in range(-40, 130, 5)))
+    write(folder, "tc_start.txt", f"{1.112 + 1e-5 * 25}\n")
+    write(folder, "tc_hot.txt", "".join(f"{temperature} {1.112 + 1e-5 * temperature}\n"
+                                        for temperature in range(25, 130, 5)))
+    write(folder, "tc_cold.txt", "".join(f"{temperature} {1.112 + 1e-5 * temperature}\n"
+                                         for temperature in range(25, -45, -5)))
 
 
 def test_run_tc_from_files(tmp_path):
@@ -173,6 +204,34 @@ def test_run_tc_from_files(tmp_path):
     assert result["code"] == 2
     assert result["error_mv"] == pytest.approx(1.25)
     assert result["box_ppm"] == pytest.approx(1e-5 * 165 / (1.112 * 165) * 1e6)
+
+
+def test_run_tc_needs_both_sweeps_from_25(tmp_path):
+    write_tc(tmp_path, 2)
+    write(tmp_path, "tc_cold.txt", "".join(f"{temperature} 1.112\n" for temperature in range(-40, 30, 5)))
+    with pytest.raises(figures.BenchError, match="from 25"):
+        figures.run_tc(str(tmp_path))
+    os.remove(tmp_path / "tc_cold.txt")
+    with pytest.raises(figures.BenchError, match="missing"):
+        figures.run_tc(str(tmp_path))
+
+
+def test_run_tc_refuses_a_false_first_point(tmp_path):
+    # the first point of the cold sweep 180 mV above the 25 C operating point
+    write_tc(tmp_path, 2)
+    rows = [(temperature, 1.112 + 1e-5 * temperature) for temperature in range(25, -45, -5)]
+    rows[0] = (25, 1.2925)
+    write(tmp_path, "tc_cold.txt", "".join(f"{temperature} {value}\n" for temperature, value in rows))
+    with pytest.raises(figures.BenchError, match="first point"):
+        figures.run_tc(str(tmp_path))
+
+
+def test_run_tc_keeps_the_deck_code_on_a_tie(tmp_path):
+    # codes 2 and 3 lie 3 mV either side of target, to the table's six digits
+    write_tc(tmp_path, 3)
+    write(tmp_path, "target.txt", "1115\n")
+    result = figures.run_tc(str(tmp_path))
+    assert result["code"] == 3
 
 
 def test_run_tc_refuses_disagreeing_deck(tmp_path):
@@ -196,14 +255,14 @@ def test_missing_folder_fails_from_command_line(tmp_path):
 
 def test_line_known_answer_both_orders():
     supplies = [2.3 + 0.1 * index for index in range(14)]
-    rising = [1.2 + 0.001 * index for index in range(14)]
+    rising = [1.04 + 0.001 * index for index in range(14)]
     assert figures.line_delta(supplies, rising) == pytest.approx(0.013)
     assert figures.line_delta(supplies, rising[::-1]) == pytest.approx(0.013)
 
 
 def test_line_needs_whole_range():
     with pytest.raises(figures.BenchError):
-        figures.line_delta([2.5, 3.0, 3.6], [1.2, 1.2, 1.2])
+        figures.line_delta([2.5, 3.0, 3.6], [1.04, 1.04, 1.04])
 
 
 RAW = """Title: stress
@@ -248,9 +307,9 @@ def raw_text(vectors):
 
 def test_hv_devices_flattens_hierarchy():
     devices = figures.hv_devices(NETLIST)
-    assert ("inv", "xdut.mid", "a", "0") in devices
-    assert ("inv", "xdut.mid", "a", "vdd") in devices
-    assert ("buf", "y", "xdut.mid", "vdd") in devices
+    assert ("inv", "xdut.mid", "a", "0", "0") in devices
+    assert ("inv", "xdut.mid", "a", "vdd", "vdd") in devices
+    assert ("buf", "y", "xdut.mid", "vdd", "vdd") in devices
     assert len(devices) == 4
 
 
@@ -269,8 +328,41 @@ def test_stress_known_answer(tmp_path):
     assert result["max_vgs_buf_v"] == pytest.approx(3.5)
     assert result["max_vds_buf_v"] == pytest.approx(3.4)
     assert (result["max_vgs_v"], result["max_vds_v"]) == (pytest.approx(3.6), pytest.approx(3.5))
+    # gate to drain: 3.5 V in inv (a 0, mid 3.5), 3.3 V in buf (mid 3.5, y 0.2)
+    assert result["max_vgd_inv_v"] == pytest.approx(3.5)
+    assert result["max_vgd_buf_v"] == pytest.approx(3.3)
     assert result["max_kept_v"] == pytest.approx(3.6)
     assert stress_case(tmp_path, vectors, ("buf",))["max_kept_v"] == pytest.approx(3.5)
+
+
+def test_stress_counts_gate_to_drain(tmp_path):
+    # a at -0.5 V and mid at 3 V: |VGD| 3.5 V, every other pair at most 3 V
+    vectors = {"v(vdd)": [1.0], "v(a)": [-0.5], "v(xdut.mid)": [3.0], "v(y)": [0.0]}
+    result = stress_case(tmp_path, vectors)
+    assert result["max_vgd_inv_v"] == pytest.approx(3.5)
+    assert result["max_kept_v"] == pytest.approx(3.5)
+
+
+BODY_NETLIST = """* body test case
+.subckt cell VDD VSS IN OUT
+xm1 OUT IN OUT VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends
+.subckt top VDD VSS A Y
+xdiode VDD VSS A Y cell
+.ends
+xdut vdd 0 a y top
+"""
+
+
+def test_stress_counts_gate_to_body(tmp_path):
+    # body at VDD 3.6 V, gate at 0 V, source and drain at 1 V: |VGB| 3.6 V
+    write(tmp_path, "run.sp", BODY_NETLIST)
+    write(tmp_path, "cells.spice", "")
+    write(tmp_path, "stress.raw", raw_text({"v(vdd)": [3.6], "v(a)": [0.0], "v(y)": [1.0]}))
+    result = figures.run_stress(str(tmp_path), ("diode",))
+    assert result["max_vgb_diode_v"] == pytest.approx(3.6)
+    assert result["max_vgs_diode_v"] == pytest.approx(1.0)
+    assert result["max_kept_v"] == pytest.approx(3.6)
 
 
 def test_stress_needs_every_kept_block(tmp_path):

@@ -19,21 +19,24 @@ SIZES = {
     "pair_fingers": 8,
     "pair_w": "30u",
     "pair_l": "5u",
+    "pair_ng": "3",
     # mirror
     "mir_w": "10u",
     "mir_l": "5u",
     "mir_branch_units": 5,
     "mir_master_units": 4,
     # amp
-    "load_units": 2,
-    "load_w": "20u",
-    "load_l": "20u",
+    "load_strings": 4,
+    "load_w": "10u",
+    "load_l": "10u",
     "cs_units": 1,
     "cs_w": "40u",
     "cs_l": "2u",
-    "cc_w": "36u",
-    "cc_l": "36u",
-    "rz_units": 6,
+    "cc_units": 2,
+    "cc_w": "63u",
+    "cc_l": "63u",
+    "rz_units": 3,
+    "rs_units": 2,
     "rz_l": "80u",
 }
 NOTE = "typed out by tools/make_core_cells.py from its size table"
@@ -118,12 +121,12 @@ def core(s):
     grid.new_row()
 
     # input pair fingers, interleaved A and B for the cross-quad
-    pair = {"w": s["pair_w"], "l": s["pair_l"]}
+    pair = {"w": s["pair_w"], "l": s["pair_l"], "ng": s["pair_ng"]}
     for finger in range(s["pair_fingers"]):
         for side, gate, drain in (("A", "VA", "OUTA"), ("B", "VB", "OUTB")):
             x, y = grid.next()
             sheet.device("pmos", f"M{side}_{finger + 1}", x, y, {"S": "TAIL", "G": gate, "D": drain, "B": "TAIL"},
-                         pair, note="pair: 8 fingers a side, 1200 um2, so the offset slope left after trim stays near 7 ppm/C at 3 sigma" if finger == 0 and side == "A" else None)
+                         pair, note="pair: 8 devices a side of 3 fingers 10 um wide (the model range), 1200 um2, so the offset slope left after trim stays near 7 ppm/C at 3 sigma" if finger == 0 and side == "A" else None)
     return sheet.text()
 
 
@@ -162,40 +165,46 @@ def amp(s):
                      {"w": "4u", "l": "4u"}, note="tail: two bias units, 4 uA" if k == 0 else None)
     grid.new_row()
 
-    # NMOS load, diode on OUTA
+    # NMOS load, diode on OUTA; strings of two l=10u devices keep every device in the model's range
     load = {"w": s["load_w"], "l": s["load_l"]}
-    for k in range(s["load_units"]):
+    for k in range(s["load_strings"]):
         for side in ("A", "B"):
+            middle = f"NL{side}_{k + 1}"
             x, y = grid.next()
-            sheet.device("nmos", f"ML{side}_{k + 1}", x, y,
-                         {"D": f"OUT{side}", "G": "OUTA", "S": "VSS", "B": "VSS"}, load,
-                         note="load: 2 units, 800 um2 a side for offset, L 20 um for first-stage gain" if k == 0 and side == "A" else None)
+            sheet.device("nmos", f"ML{side}_{2 * k + 1}", x, y,
+                         {"D": f"OUT{side}", "G": "OUTA", "S": middle, "B": "VSS"}, load,
+                         note="load: 4 strings of 2, W/L 2 and 800 um2 a side for offset" if k == 0 and side == "A" else None)
+            x, y = grid.next()
+            sheet.device("nmos", f"ML{side}_{2 * k + 2}", x, y,
+                         {"D": middle, "G": "OUTA", "S": "VSS", "B": "VSS"}, load)
     grid.new_row()
 
     # second stage sinks the mirror master current
     for k in range(s["cs_units"]):
         x, y = grid.next()
-        sheet.device("nmos", f"MS_{k + 1}", x, y, {"D": "VG", "G": "OUTB", "S": "VSS", "B": "VSS"},
-                     {"w": s["cs_w"], "l": s["cs_l"]}, note="second stage: W/L 20 keeps 4 uA in weak inversion, gm 76 uS splits the VG pole" if k == 0 else None)
+        sheet.device("nmos", f"MS_{k + 1}", x, y, {"D": "VG", "G": "OUTB", "S": "NMS", "B": "VSS"},
+                     {"w": s["cs_w"], "l": s["cs_l"]}, note="second stage: W/L 20, about 4 uA in weak inversion" if k == 0 else None)
+    count = s["rs_units"]
+    for k in range(count):
+        top = "NMS" if k == 0 else f"NRS_{k}"
+        bottom = "VSS" if k == count - 1 else f"NRS_{k + 1}"
+        x, y = grid.next()
+        sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
+                     note="source resistor: 20.6 kOhm, so a drift of OUTB while VDD is low returns as a small current error" if k == 0 else None)
     grid.new_row()
 
-    # Miller capacitor with its nulling resistor
-    x, y = grid.next()
-    sheet.device("cmim", "CC", x, y, {"c0": "VG", "c1": "NCC"}, {"w": s["cc_w"], "l": s["cc_l"]},
-                 note="Miller capacitor, 1.95 pF sets the crossover near 0.7 MHz")
+    # compensation: RC from OUTB to ground, so a VDD edge never couples into the second stage
+    for k in range(s["cc_units"]):
+        x, y = grid.next()
+        sheet.device("cmim", f"CC_{k + 1}", x, y, {"c0": "NCC", "c1": "VSS"}, {"w": s["cc_w"], "l": s["cc_l"]},
+                     note="two 63 um cmim, 12 pF in all, each under the kit's largest MIM (75 um square); bottom plate grounded" if k == 0 else None)
     count = s["rz_units"]
     for k in range(count):
         top = "NCC" if k == 0 else f"NRZ_{k}"
         bottom = "OUTB" if k == count - 1 else f"NRZ_{k + 1}"
         x, y = grid.next()
         sheet.device("rppd", f"RZ_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
-                     note="nulling resistor: 62 kOhm, far above 1/gm2, puts a left-half-plane zero near 1.7 MHz" if k == 0 else None)
-    grid.new_row()
-
-    # supply feed-forward: cancels what CC injects into OUTB when VDD moves
-    x, y = grid.next()
-    sheet.device("cmim", "CF", x, y, {"c0": "VDD", "c1": "OUTA"}, {"w": s["cc_w"], "l": s["cc_l"]},
-                 note="equal to CC: its current, mirrored into OUTB, cancels what CC injects there when VDD moves")
+                     note="zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.16 to 0.2 MHz crossover" if k == 0 else None)
     return sheet.text()
 
 

@@ -19,7 +19,7 @@ SYMBOL = {
 
 def attributes(kind, name, size):
     if kind in ("nmos", "pmos"):
-        return f"name={name} l={size['l']} w={size['w']} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X"
+        return f"name={name} l={size['l']} w={size['w']} ng={size.get('ng', 1)} m=1 model=sg13_hv_{kind} spiceprefix=X"
     if kind == "npn":
         return f"name={name} model=npn13G2 spiceprefix=X Nx=1"
     if kind == "rppd":

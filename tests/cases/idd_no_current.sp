@@ -1,0 +1,32 @@
+supply that delivers no current, which the idle current measurement must refuse
+vdd vdd 0 pwl(0 0 10u 3.3)
+
+* reference from its own source
+vref vref 0 1.1
+
+.control
+set num_threads=1
+tran 0.1u 300u uic
+
+* A failed meas leaves its vector as it was, so each one starts from a value
+* that the checks below refuse.
+let idd_avg = 0
+let vref_end = 0
+let vref_low = 0
+meas tran idd_avg avg i(vdd) from=250u to=300u
+meas tran vref_end avg v(vref) from=250u to=300u
+meas tran vref_low min v(vref) from=250u to=300u
+
+* a reference stuck below its band must not report an idle current
+if vref_low <= 0.9
+  echo "idd: VREF $&vref_end V at the end, not conducting"
+  quit 1
+end
+if idd_avg >= 0
+  echo "idd: no current drawn from VDD"
+  quit 1
+end
+let idd_ua = -idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end
