@@ -8,9 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ninvref_core ninvref_mirror ninvref_amp ninvref_bias ninvref_startup ninvref_shift ninvref_mux2
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CORNER ?= tt
-BENCHES_TT := trim tc line psrr loop startup bias_start idd stress
+BENCHES_TT := trim tc line psrr loop startup bias_start idd stress brownout
+# every configuration in signoff/; the limits file is included by one of them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical check signoff sim clean
+.PHONY: all netlists typical check signoff sim startup-case clean
 .PRECIOUS: cells/%.sym
 
 all: typical
@@ -29,15 +31,26 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlists/$*.log; rm -f $@; exit 1; }
 	@! grep -n -E '\bnet[0-9]+\b' $@ || { echo "$@: a device pin has no label"; rm -f $@; exit 1; }
 
-typical: netlists
+typical: netlists layout
 	@for b in $(BENCHES_TT); do signoff sim signoff/ninvref.toml $$b --corner $(CORNER) || exit 1; done
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/ninvref.toml $(BENCH) --corner $(CORNER)
 
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
-	signoff run signoff/ninvref.toml
+	$(MAKE) --no-print-directory check-rules
+	$(MAKE) --no-print-directory startup-case
+	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
+
+# The start-up sample that once stopped with 'timestep too small' in Q3 when
+# shifter 0 flipped (slow, 3.6 V, 1 ms ramp, seed 3). Every sample must solve.
+startup-case: netlists layout
+	@mkdir -p build
+	signoff sim signoff/ninvref.toml startup --corner slow --at vdd=3.6 --at tramp=1m --samples 8 --seed 3 \
+	  --out build/signoff/startup_case > build/startup_case.log 2>&1; status=$$?; cat build/startup_case.log; \
+	  if [ $$status -ne 0 ] || grep -q -E 'failed|no value|not measured|missed' build/startup_case.log; then \
+	    echo "startup-case: a sample did not solve or missed a row"; exit 1; fi
 
 clean:
 	rm -rf build
@@ -64,3 +77,19 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: check-rules
 check-rules: build/layout/ninvref_core.gds
 	$(PYTHON_EXE) tools/check_rules.py build/layout/ninvref_core.gds ninvref_core
+
+# crossings of the specification's ranges, run by hand and never in CI
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_2v3,ss_bcs_cold_2v3,ss_bcs_cold_3v6,ss_bcs_hot_2v3,ss_bcs_hot_3v6,ff_wcs_cold_2v3,ff_wcs_cold_3v6,ff_wcs_hot_2v3,ff_wcs_hot_3v6,ss_hot_2v3,ff_cold_2v3,sf_27c_2v3,fs_27c_2v3
+
+# The out folder is emptied on every run, so its table is copied into crossings/
+# even when a row misses.
+.PHONY: crossings
+crossings: netlists layout
+	signoff sim crossings/ninvref_crossings.toml loop psrr line tc startup bias_start brownout \
+	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 5; \
+	status=$$?; cp build/crossings/spec/table.md build/crossings/spec/values.csv crossings/; exit $$status
+
+# 100 mismatch samples of trim and tc, run by hand and never in CI
+.PHONY: mismatch100
+mismatch100: netlists layout
+	signoff sim signoff/ninvref.toml trim tc --samples 100 --seed 4242 --out build/mismatch100 -j 4
