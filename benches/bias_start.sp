@@ -19,6 +19,8 @@ cload vref 0 10p
 
 .control
 set num_threads=1
+* a tighter truncation estimate carries the npn13G2 thermal node through the ramp
+option trtol=1
 
 * reference: the conducting state at the same code, supply and temperature; VREF above 0.9 V
 * needs microamperes in the core

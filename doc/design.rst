@@ -60,7 +60,8 @@ and a 6.5 um piece, and the 32 step units are 2 um by 8.35 um (1.11 kOhm).
 The step is 5.7 mV at 27 C and grows with absolute temperature to 7.7 mV at the
 fast corner's 125 C, inside the 8 mV of the specification. The tap whose ends
 at -40 and 125 C are equal lies 0.11 steps below TAP16, so the typical trim
-lands on code 0 (see ``signoff/target.spice`` for the run).
+lands on code 0. The target, 1.0429 V, is VREF at that tap at 27 C and
+3.3 V (tc bench at tt), and it is locked in every corner's params.
 
 .. list-table:: Typical operating point, 27 C, 3.3 V
    :header-rows: 1
@@ -80,38 +81,56 @@ lands on code 0 (see ``signoff/target.spice`` for the run).
    * - VREF at code 0
      - 1.0435 V
    * - VDD current (idd bench)
-     - 27.7 uA
+     - 27.7 uA (the tc and idd benches of the run in the README)
 
-The input pair MA and MB (four w=30u l=5u fingers a side, 600 um2) runs in weak
-inversion, which keeps its gate capacitance at the VB node low. The mirror unit
-is w=10u l=5u. The master is four units and each branch five, so the second
-stage's 4.1 uA sets 5.1 uA a branch.
+The input pair MA and MB runs in weak inversion. Each side is eight devices of
+w=30u l=5u in three 10 um fingers (1200 um2), which keeps every finger inside
+the HV model's range. The first-stage load is four strings a side of two
+w=10u l=10u NMOS (W/L 2, 800 um2). Both sizes come from the offset slope that
+a one-point trim leaves (see the error budget). The mirror unit is w=10u
+l=5u. The master is four units and each branch five, so the second stage's
+4.1 uA sets 5.1 uA a branch.
 
 Loop
 ----
 
-The second stage, an NMOS of w=40u l=2u in weak inversion, sinks the current of
-the mirror's diode-connected master. VG therefore follows VDD by itself, and the
-amplifier never swings VG with the supply. Cc (a 36 um square cmim, 1.95 pF) and
-a 62 kOhm rppd nulling resistor run from VG to the first-stage output OUTB. The
-resistor is far above 1/gm2, so it places a left-half-plane zero near 1.7 MHz
-that pays for the mirror's 2.9 pF of gate capacitance on VG.
+The second stage, an NMOS of w=40u l=2u in weak inversion over a 20.6 kOhm
+rppd source resistor, sinks the current of the mirror's diode-connected
+master. VG therefore follows VDD by itself, and the amplifier never swings VG
+with the supply. The compensation is a grounded RC on the first-stage output
+OUTB: two 63 um cmim in parallel (12 pF) in series with 31 kOhm of rppd. Its
+zero sits near 0.4 MHz, above the crossover of 0.16 to 0.20 MHz, and the loop
+has 95 to 100 degrees of margin and 50 to 56 dB of DC gain over the corners
+(loop bench). Each cmim stays under the kit's largest MIM of 75 um square.
 
-When VDD moves, VG moves with it and Cc injects its current into OUTB. CF, a
-cmim equal to Cc from VDD to the diode side OUTA of the load mirror, injects
-the same current there, and the mirror takes it back out of OUTB. Without CF the
-rejection at 10 kHz is 32 dB, with it 59 dB (psrr bench, tt).
+We used Miller compensation from VG to OUTB at first. It coupled every VDD
+edge on VG into OUTB, and a fast return from a dip drove VREF up to 57 %
+high (see doc/failures.rst). With OUTB referred to VSS nothing couples the
+supply into the second stage, so the feed-forward capacitor that Miller
+compensation needed for rejection at 10 kHz is gone too. The source resistor
+keeps the second stage's current error small when OUTB has drifted while VDD
+was low. Supply rejection is 56.5 dB or more at 10 kHz (psrr bench).
 
 The loop bench breaks the loop at VG between the amplifier and the mirror and
 injects a voltage and a current there in two ac runs, combined by Middlebrook's
-formula T = (Tv Ti - 1) / (Tv + Ti + 2). A single series voltage probe would
-read about 118 degrees for a loop of 75, because near crossover the amplifier's
-output impedance through Cc and the master's 1/gm are alike. The method is
-checked on a two-pole loop with equal driver and load resistance
-(``tests/cases/loop_known.sp``), where it reads the hand value of 51.9 degrees
-and a single probe reads 90. The loop bench carries the same known loop beside
-the circuit and measures it in the same ac runs, so the check runs at every
-corner.
+formula T = (Tv Ti - 1) / (Tv + Ti + 2). A single series voltage probe reads
+far too much margin here, because near crossover the amplifier's output
+impedance and the master's 1/gm are alike. The method is checked on a two-pole
+loop with equal driver and load resistance (``tests/cases/loop_known.sp``),
+where it reads the hand value of 51.9 degrees and a single probe reads 90. The
+loop bench carries the same known loop beside the circuit and measures it in
+the same ac runs, so the check runs at every corner.
+
+Supply steps
+------------
+
+The brownout bench starts discharged, lets the reference settle at {vdd},
+dips VDD to 0.8 or 1.5 V for 40 us and brings it back in 100 ns or 1 us, at
+codes -16 and +15. During a 1.5 V dip the reference keeps working, and during
+a 0.8 V dip the start-up pulls VG and PB down. On the return VG rides up with
+VDD on the mirror's gate capacitance, so the branch currents overshoot only
+while OUTB settles. The worst peak is about 4 % above the settled VREF at the
+fast corner, and VREF is back within 1 % after at most 5 us (README).
 
 Bias and start-up
 -----------------
@@ -178,8 +197,9 @@ which is 6.1 + 0.5 = 6.6 at TAP16.
      - 0.36 % of I R2, 1.2 mV
      - PTAT, trimmed
    * - amplifier offset
-     - pair 4.5 mV um at 600 um2, load 7 mV um at 400 um2
-     - 0.37 mV x G = 2.4 mV
+     - pair 4.5 mV um at 1200 um2 (0.13 mV), load 7 mV um at 800 um2 times
+       gm(load)/gm(pair) = 0.6 (0.15 mV)
+     - 0.20 mV x G = 1.3 mV
      - constant
    * - in all
      -
@@ -193,11 +213,17 @@ sample leaves about seven codes at either end, and the process corners shift
 the untrimmed value by under 5 mV.
 
 After a one-point trim the PTAT parts are gone. A constant offset trimmed as if
-it were PTAT leaves a slope of offset / T0, which for 2.4 mV is 6.7 ppm/C per
-sigma, 20 ppm/C at 3 sigma. With the kit's curvature (8 ppm/C at tt, tc bench)
-and the PTAT residual of half a step (2.85 mV, up to 9 ppm/C), the worst slope
-stays near 37 ppm/C, inside the 50 ppm/C row. After trim the error at 27 C is at
-most half a step, 2.85 mV, inside the 4 mV row.
+it were PTAT leaves a slope of offset / T0, which for 1.3 mV is 4 ppm/C per
+sigma, 12 ppm/C at 3 sigma. With the kit's curvature (8 to 13 ppm/C over the
+corners, tc bench) and the PTAT residual of half a step (2.85 mV, up to
+9 ppm/C), the worst slope stays near 34 ppm/C, inside the 50 ppm/C row. After
+trim the error at 27 C is at most half a step, 2.85 mV, inside the 4 mV row.
+
+With the first pair (600 um2 a side) and load (400 um2) the worst of 10
+samples reached 41.7 ppm/C at the fast corner and 2.3 V. The samples showed
+that the load contributed as much as the pair, so both were doubled. The
+README gives the worst, mean and sigma of every sample row from the run that
+it names, and doc/mismatch100.rst the same over 100 samples.
 
 Benches
 -------
@@ -205,8 +231,12 @@ Benches
 One plain ngspice deck a bench, in ``benches/``. Every deck includes the top
 netlist (the loop bench builds the same top with its probe at VG), drives the
 TRIM pins through 1 kOhm, loads VREF with 10 pF and takes VDDD from the corner's
-vddd. ``benches/figures.py`` turns what a deck writes into figures, and
-``tests/test_figures.py`` holds its known-answer cases.
+vddd. Every bench simulates the extracted core and the schematics of the other
+cells. ``benches/figures.py`` turns what a deck writes into figures, and
+``tests/test_figures.py`` holds its known-answer cases. The measurements that
+stay inside the bias_start, idd and psrr decks have case decks with hand
+answers in ``tests/cases/``, held equal to the benches' lines by
+``tests/test_deck_measurements.py``.
 
 .. list-table::
    :header-rows: 1
@@ -215,16 +245,17 @@ vddd. ``benches/figures.py`` turns what a deck writes into figures, and
      - analysis
      - figures
    * - trim
-     - transient walk through the 32 codes (10 us a code, 1 ns edges) at the
-       corner's temperature and supply, then the nearest code to target
+     - op at the corner, then a transient walk through the 32 codes (10 us a
+       code, 1 ns edges) at 27 C and 3.3 V, then the nearest code to target
      - error_mv, untrimmed_mv, step_mv, margin_codes, code
    * - tc
      - op at the corner, then one op at 27 C and 3.3 V that reads the 32 taps
-       (VREF at each code), then dc temp -40 to 125 C at the trimmed code and
-       {vdd}
-     - untrimmed_corner_mv, box_ppm, error_mv, code
+       (VREF at each code), then at the trimmed code and {vdd} an op at 25 C
+       and dc temp from 25 C up to 125 C and down to -40 C
+     - untrimmed_corner_mv, box_ppm, error_mv (distance from target),
+       signed_error_mv, code
    * - line
-     - dc VDD 2.3 to 3.6 V, code 0
+     - dc VDD 3.6 down to 2.3 V, code 0
      - delta_mv
    * - psrr
      - ac on VDD
@@ -236,7 +267,7 @@ vddd. ``benches/figures.py`` turns what a deck writes into figures, and
    * - startup
      - op of the conducting state, then VDD and VDDD ramp together from 0 V
        over {tramp}, code -1
-     - settle_us (1 % of the op's VREF), final_dev_pct
+     - settle_us (1 % of the op's VREF), final_dev_pct, max_vce_v
    * - bias_start
      - as startup, tail current within 5 % of the op's
      - settle_us, final_dev_pct, startup_na
@@ -245,21 +276,26 @@ vddd. ``benches/figures.py`` turns what a deck writes into figures, and
      - idd_ua
    * - stress
      - ramp to {vdd}, code -1, every HV MOS's voltages
-     - max_vgs_v, max_vds_v, the same for each block, and max_kept_v, the
-       largest of either in the mirror, the amplifier and the start-up
+     - max_vgs_v, max_vds_v, max_vgd_v, max_vgb_v, the same for each block,
+       and max_kept_v
+   * - brownout
+     - eight transients from 0 V: settle at {vdd}, dip to 0.8 or 1.5 V for
+       40 us, return in 100 ns or 1 us, codes -16 and +15
+     - peak_pct (worst peak above the settled VREF), recover_us, max_vce_v
+   * - core_ptat (core alone, ``signoff/ninvref_core.toml``)
+     - dc sweep of equal currents forced into VA, VB and VTOP
+     - ptat_ua, the current at which VA equals VB
 
-The trim rows read "27 C and 3.3 V". signoff runs each bench at its corner's
-own temperature and requires the deck's first analysis to be at it, so the trim
-bench walks the codes at the corner's temperature and supply. At tt that is
-27 C and 3.3 V. At the fast corner it measures the step at 125 C, where the
-PTAT step is largest, which is why the step unit was shortened. The tc bench
-first solves the corner's own point and prints it, and then trims at 27 C and
-3.3 V as a one-point trim must.
+The trim rows read "27 C and 3.3 V". signoff requires a deck's first analysis
+to be at its corner, so the trim and tc benches first solve the corner's own
+point and then trim at 27 C and 3.3 V, as a tester does.
 
-A startup or bias_start run whose transient ends away from the conducting DC
-state gives no settling figure and fails, so a reference stuck at a wrong level
-cannot pass by settling quickly to it. The distance at the end of the run is
-also a row of our own.
+A reference stuck at zero current must never pass. Every point of a line or
+tc sweep must lie between 0.9 and 1.2 V, two adjacent points may differ by at
+most 3 mV, and the first point of each tc sweep must equal the 25 C operating
+point. A startup or bias_start run whose transient ends away from the
+conducting DC state gives no settling figure and fails. A brownout case whose
+VREF ends more than 1 % from its settled value fails too.
 
 Rows of our own
 ---------------
@@ -288,9 +324,52 @@ of the design review at every corner.
      - at most 5 %
      - R14
    * - stress_kept
-     - stress.max_kept_v at VDD = 3.6 V
+     - stress.max_kept_v at VDD = 3.6 V, over the mirror, amplifier, start-up,
+       bias and core
      - at most 3.3 V
-     - R5
+     - R5, R18
+   * - brownout_peak
+     - brownout.peak_pct
+     - at most 5 %
+     - R20
+   * - brownout_recover
+     - brownout.recover_us
+     - at most 50 us
+     - R20, C3
 
 The shifters and the mux tree see the full 3.6 V across gate and drain. They
 are outside stress_kept by the plan, and the datasheet will list them.
+
+Layout
+------
+
+The core is drawn by ``layout/ninvref_core.tcl``, one Magic script that
+``make layout`` runs into ``build/layout/ninvref_core.gds``. The picture is
+``doc/ninvref_core_layout.png`` (``make layout-png``).
+
+.. image:: ninvref_core_layout.png
+
+The cell is 92.7 by 136.0 um. The 81 rppd units (R3, R2base and the 32
+steps) lie on top in three rows of 27, spread through each other so that
+R2/R3 tracks across the array, with a dummy at each row end. The input pair
+sits below them in four rows of four three-finger devices, AABB, BBAA, AABB
+and BBAA, with a dummy finger at each row end, in one n-well tied to TAIL.
+Both sides have their centroid at the middle, and every row and column holds
+two devices of each side. We chose AABB over ABBA because neighbouring devices
+share a drain diffusion, and ABBA would leave a dummy between OUTA and TAIL.
+The npn13G2 units are the kit's own cells, abutted in an 8 by 5 grid at the
+bottom. Q2's sixteen units fill the inner 6 by 3, with Q1's two units at its
+centre, and a ring of 22 dummies (every terminal on VSS) surrounds them. Q3
+sits beside the array. Substrate tie rings surround the resistor and bipolar
+arrays.
+
+``signoff/ninvref_core.toml`` signs the core off alone: the kit's DRC deck, LVS
+against the schematic, extraction (capacitance only) and one row,
+ptat_current, the current VT ln 8 / R3 at which VA equals VB. Its bounds are
+3.4 uA, 6 % under the slow corner, and 7.8 uA, where one step unit of
+1.02 kOhm at fast reaches the specification's 8 mV. The planted layout fault
+cuts the NQ2 tracks one column short, which LVS catches.
+``tools/check_rules.py`` measures two of the kit's rules ourselves on the
+built GDS (``make check-rules``): LU.b, every part of an N+ area outside an
+n-well within 20 um of a contacted substrate tie, and the wide-line spacing of
+Metal1 to Metal5 and TopMetal2.

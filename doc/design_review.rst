@@ -5,7 +5,10 @@ The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases through it by
 hand and reported the faults they could show. The plan was then changed as the
 fix column says, and no limit was eased. A second reading of the plan added
-R12 to R14, again by hand. The last column names the row, bench or run that
+R12 to R14, again by hand. R15 to R23 come from rerunning the first landing
+at its corners and in mismatch, and C1 to C3 from one reviewer who had no part
+in the design and read only the requirements and the changed plan of R20 (the
+grounded compensation) and of the larger input pair. The last column names the row, bench or run that
 covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
 locked limits it includes.
 
@@ -112,11 +115,11 @@ locked limits it includes.
        planned crossover that limits 10 kHz rejection to 32 to 34 dB.
      - serious
      - A cmim equal to Cc from VDD to the diode-connected side of the
-       first-stage NMOS load. Its mirrored current cancels the injected one,
-       and Miller compensation stays.
-     - psrr_10k at every corner (59.5 dB at tt with the cap, 32 dB without,
-       psrr bench); phase_margin rechecked with the cap in place; the planted
-       fault that lands the cap on the amplifier output
+       first-stage NMOS load. Its mirrored current cancels the injected one.
+       The grounded compensation of R20 later replaced Cc, so nothing is
+       injected any more and this cap is gone.
+     - psrr_10k at every corner; the planted fault that lands the
+       compensation's bottom plates on VDD (18 dB at tt, psrr bench)
    * - R13
      - A series voltage probe at VG reads T(1+r)+r, since near crossover the
        amplifier's output and the master's input impedances are alike. A loop
@@ -136,3 +139,100 @@ locked limits it includes.
        the same code, supply and temperature. Settling is measured against it,
        and a run whose record ends outside the band gives no figure and fails.
      - startup_settle, bias_startup; startup_final and bias_final (own rows)
+   * - R15
+     - The trim bench walked the codes at its corner's own temperature and
+       supply, so at fast it trimmed to code 1 at 125 C where the real trim at
+       27 C and 3.3 V picks code 0.
+     - moderate
+     - The bench solves the corner's point, then walks the codes at 27 C and
+       3.3 V.
+     - trim_step, trim_range at every corner
+   * - R16
+     - tc.error_mv was the signed worst, so at fast a record 5.16 mV from
+       target read -4.84 mV, and a record far below target would pass by its
+       sign.
+     - moderate
+     - error_mv is the distance from target and signed_error_mv keeps the
+       sign.
+     - accuracy, accuracy_mismatch; the box tests in tests/test_figures.py
+   * - R17
+     - A line or tc sweep stuck at zero current read 0 mV or 0 ppm/C and
+       passed.
+     - moderate
+     - Every point of both sweeps must lie between 0.9 and 1.2 V, and two
+       adjacent points may differ by at most 3 mV.
+     - line_regulation, tc_box; the dead-reference and jump tests
+   * - R18
+     - stress_kept left out the input pair and the bias, and |VGD| and |VGB|.
+     - minor
+     - The stress bench now reports all four voltages of every HV MOS, and
+       stress_kept holds the mirror, amplifier, start-up, bias and core. The
+       startup and brownout benches report the largest npn13G2 VCE. Every
+       npn13G2 is diode-connected, so its VCB is zero by its wiring.
+     - stress_kept; startup.max_vce_v and brownout.max_vce_v (under 0.8 V
+       against 1.6 V)
+   * - R19
+     - startup stopped with 'Timestep too small' at slow, 3.6 V, 1 ms, seed 3,
+       when a shifter flipped.
+     - minor
+     - startup limits its step as bias_start does, to the smaller of a
+       thousandth of the ramp and 200 ns.
+     - make startup-case in make check (that seed and point, 8 samples)
+   * - R20
+     - At fast, VDD back from 0.8 V to 3.6 V in 100 ns drove VREF 40 % high,
+       because Cc coupled the edge of VG into OUTB and the second stage held
+       VG down.
+     - serious
+     - The compensation is a grounded RC on OUTB (two 63 um cmim, 12 pF, and
+       31 kOhm), CF is gone, and the second stage has a 20.6 kOhm source
+       resistor.
+     - brownout_peak and brownout_recover (own rows, every corner); phase_margin
+       and psrr_10k rerun
+   * - R21
+     - A tc sweep at slow, 2.3 V, sample 3 read 1.2646 V at -40 C and gave
+       1314 ppm/C.
+     - serious
+     - A transient from that point's node voltages left it within nanoseconds
+       and settled at 1.0415 V, so it was a non-solution accepted by the
+       sweep, not a second state. rshunt removes it. The sweeps now start
+       from a 25 C operating point, their first points must equal it, and a
+       jump fails the run.
+     - tc_box, tc_box_mismatch, accuracy; the false-first-point tests
+   * - R22
+     - DC solutions failed at cold in mismatch samples (npn13G2 self-heating
+       NaN, 'Timestep too small' in Q1 and Q3) though transients started.
+     - moderate
+     - rshunt=1e12 in the [spice] options keeps self-heating on and lets
+       every sample solve.
+     - every sample row; make mismatch100 (doc/mismatch100.rst)
+   * - R23
+     - The measurements written inside the bias_start, idd and psrr decks had
+       no known-answer tests.
+     - moderate
+     - Case decks with hand answers carry the benches' own measurement lines,
+       and a test holds the two equal.
+     - tests/test_deck_measurements.py
+   * - C1
+     - The planned 12 pF as one 90 um cmim is 8100 um2, above the kit's
+       largest MIM of 5625 um2 (rule MIM.g), so the amplifier could not be
+       drawn.
+     - moderate
+     - Two 63 um cmim in parallel, each its own instance.
+     - the amplifier's netlist (CC_1, CC_2)
+   * - C2
+     - The pair's 30 um fingers and the load's 20 um length lie outside the
+       HV model card's range (W 0.3 to 10 um, L up to 10 um), so the offset
+       figures rested on an extrapolated model.
+     - minor
+     - The pair is 8 devices a side of 3 fingers of 10 um, drawn so, and the
+       load is 4 strings a side of two w=10u l=10u devices (W/L 2, 800 um2).
+     - tc_box_mismatch on the extracted core; LVS of the core
+   * - C3
+     - The plan still aimed for 55 dB of loop gain and a 0.6 to 0.8 MHz
+       crossover, and the brown-out row bounded only the peak, not a dip
+       after the return.
+     - minor
+     - The loop aims are restated as 50 dB or more and 0.16 to 0.2 MHz with
+       95 degrees, and the brown-out bench also reports the time until VREF
+       is back within 1 %.
+     - phase_margin; brownout_recover (own row)

@@ -139,3 +139,110 @@ At tt and -40 C the line bench's first point, 2.3 V from scratch, converged
 only by ngspice's transient fallback after gmin and source stepping failed
 (signoff notes it). The sweep now runs from 3.6 V down, where gmin stepping
 converges at every corner (line bench, tt, slow and fast).
+
+VREF overshoot when VDD returns from a dip
+-----------------------------------------
+
+At fast (ff, 125 C), with VDD settled at 3.6 V, a dip to 1.5 V for 40 us and a
+return in 100 ns drove VREF 34.9 % above its settled value, and a dip to
+0.8 V 17.7 % (brownout bench, code -16). The Miller capacitor ran from VG to
+OUTB, so the edge on VG lifted OUTB, the second stage MS sank about 72 uA and
+held VG down. VG lagged VDD, and every mirror branch overdrove. Three fixes
+were tried, each on the brownout bench at fast:
+
+1. A cmim equal to Cc from VDD to VG, to carry Cc's charge. MS still sank the
+   current, and the worst case grew to 57.3 %.
+2. The compensation as a grounded RC on OUTB (a 70 um cmim and 31 kOhm), CF
+   removed. The edge no longer reaches OUTB. The worst case fell to 8.6 %
+   (0.8 V dip, 100 ns), because OUTB drifts 25 mV high while VDD is low and
+   MS returns with twice its current.
+3. The same RC with 12 pF, as two 63 um cmim, and a 20.6 kOhm source resistor
+   under MS. The current error from that drift is now a fraction of MS's
+   current, and the worst case is 3.97 % (1.5 V dip, 100 ns, code -16), with
+   VREF back within 1 % after at most 4.7 us at tt, slow and fast.
+
+The loop now crosses over at 0.16 to 0.20 MHz with 95 to 100 degrees, and the
+DC loop gain is 50 dB at fast, 54 at tt and 56 at slow (loop bench).
+
+Brownout bench starting on the zero-current state
+-------------------------------------------------
+
+The first brownout deck started each transient from an operating point, which
+landed on the zero-current state with VREF at 0 V. Each run now starts
+discharged and ramps VDD to its level in 10 us, and the settled value is read
+after 35 us. The same deck first read the supply from a vector whose name was
+also a node of the circuit, so the PWL source ramped to 0 V. The helper nodes
+are now named row_supply and row_level.
+
+Start-up stopping as a shifter flips
+------------------------------------
+
+startup stopped with 'Timestep too small' in Q3 at 572.6 us (slow, 3.6 V,
+1 ms ramp, sample seed 3) when shifter 0 flipped with VDD at 2.06 V. The
+bench now limits its step to a thousandth of the ramp and at most 200 ns, as
+bias_start does, and that seed and point run in make check.
+
+A false first point in the temperature sweep
+--------------------------------------------
+
+At slow and 2.3 V, sample 3 read 1.2646 V at -40 C, 1.0472 V at -35 C and
+about 1.039 V above, so box_ppm was 1314. A transient started with .ic from
+that point's node voltages left it at once and settled at 1.0415 V within
+6 us, and a fresh operating point gives the same 1.0415 V, so the sweep had
+accepted a non-solution after the trim code was altered. rshunt=1e12 removes
+it in that sample. A sweep outward from 27 C without rshunt moved the false
+point to 27 C (1.2265 V). The tc bench now starts both sweeps at 25 C from a
+checked operating point and fails on a first point away from it or on a jump
+between points.
+
+Two trim codes at the same distance from target
+-----------------------------------------------
+
+In one slow-corner sample codes 2 and 3 lay 2.71 mV either side of target to
+the six digits that the trim table carries. The deck picked code 2 from its
+full-precision values and figures.py picked 3 from the table, and the run
+failed. figures.py now keeps the deck's code when the two distances agree to
+20 uV.
+
+Magic script writing no GDS
+---------------------------
+
+The first layout script set MASKHINTS_EXTBLOCK on the top cell with 87
+rectangles, and Magic stopped with 'command length exceeds 2048 characters'.
+The property now sits on each of the three rppd unit cells, one rectangle
+each.
+
+Metal1 strap beside the emitter
+-------------------------------
+
+Our rule script found 41 M1.e faults, one at each npn13G2. The Metal1 strap
+over the base and collector bars ran 0.200 um from the 0.7 um emitter Metal1
+over 1.555 um, against 0.22 um. The kit's deck passed it. The strap now
+starts 0.22 um from the emitter.
+
+PTAT current bound at fast
+--------------------------
+
+The core's own row first had a 7.2 uA maximum, taken from the typical step
+unit of 1.11 kOhm. At fast the unit is 1.02 kOhm and the current 7.50 uA, with
+the step at 7.67 mV, so 7.2 uA was the wrong bound. The maximum is now
+8 mV / 1.023 kOhm = 7.8 uA.
+
+Bias start-up stopping in a Q2 unit
+-----------------------------------
+
+The whole sign-off run stopped bias_start at slow, 3.6 V and the 1 ms ramp
+with 'Timestep too small' in a Q2 unit of the extracted core at 394 us. The
+deck lacked the trtol=1 that the other transient benches carry. With it the
+same run settles.
+
+Operating points failing at fast on the compact core
+----------------------------------------------------
+
+After the core was compacted, the first operating point of psrr, line (125 C)
+and tc (3.6 V) at fast failed, with a singular matrix in the inner base and
+emitter of two Q2 units, then failed gmin and source stepping and the
+transient fallback. The extracted devices are the same as before, so the
+node order decides it. noopiter cured psrr and tc but not line, and itl1=1000,
+gminsteps=100 and srcsteps=100 cured none. rshunt=1e11 (in place of 1e12)
+cured all three and moves VREF by under 0.1 mV (tc bench, fast).

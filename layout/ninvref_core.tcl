@@ -112,110 +112,111 @@ for {set row 1} {$row < 4} {incr row} {
 via via3 [expr {$q3_x + 1.7}] [expr {$q3_y + 0.6}] 0.6 0.6
 
 # ---------------------------------------------------------------------------
-# input pair: two rows of eight three-finger devices, a dummy finger at each end
+# input pair: four rows of four three-finger devices over the npn array,
+# a dummy finger at each end of a row
 
-# the rows sit in the gap between the npn and rppd arrays, and start right of
-# the VSS strap and the NQ2 and NQ3 wires down the left side
-set pair_x 100.0
-set pair_y1 66.0
-set pair_y2 50.0
-set pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 5 nf 26 guard 1]
+# Three-finger devices that share a drain must be of one side, so a row reads
+# AABB or BBAA rather than ABBA. The order is the same after a half turn, which
+# puts both centroids in the middle. The rows sit 11.18 um apart so that
+# neighbouring guard rings lie on each other and the n-well is one piece.
+set pair_x 55.4
+set pair_y0 46.8
+set pair_dy 11.18
+set pair_rows {AABB BBAA AABB BBAA}
+set pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 5 nf 14 guard 1]
 load ninvref_core
 
-set outa_x [expr {$pair_x - 72.5}]
-set tail_x [expr {$pair_x - 74.0}]
-set va_x [expr {$pair_x - 75.5}]
-set outb_x [expr {$pair_x + 72.5}]
-set vb_x [expr {$pair_x + 74.0}]
-
-# gate buses between the rows, VA nearest the upper row
-set bus_y(A) [expr {$pair_y1 - 6.74}]
-set bus_y(T) [expr {$pair_y1 - 7.99}]
-set bus_y(B) [expr {$pair_y1 - 9.24}]
-
-# source and drain bus heights in a row: OUTA above, TAIL in the middle, OUTB below
-set track(A) 3.6
+# source and drain tracks across a row, and gate tracks on the row edges
+set track(A) 3.0
 set track(T) 0.0
-set track(B) -3.6
+set track(B) -3.0
+for {set edge 0} {$edge < 5} {incr edge} {
+    set gate_y($edge) [expr {$pair_y0 + ($edge - 0.5)*$pair_dy}]
+    rect m3 [expr {$pair_x - 37.5}] [expr {$gate_y($edge) - 0.57}] [expr {$pair_x + 37.5}] [expr {$gate_y($edge) + 0.57}]
+}
 
-foreach {y devices} [list $pair_y1 AABBBBAA $pair_y2 BBAAAABB] {
+set row 0
+foreach devices $pair_rows {
+    set y [expr {$pair_y0 + $row*$pair_dy}]
     place $pmos $pair_x $y
 
-    # gates left to right, T = TAIL for the dummies, A/B = VA or VB
+    # gates left to right, T = TAIL for the dummies
     set gates T
     foreach side [split $devices ""] {
         lappend gates $side $side $side
     }
     lappend gates T
 
-    # source and drain buses across the fingers
-    rect m3 [expr {$outa_x - 0.4}] [expr {$y + 2.6}] [expr {$pair_x + 70.24}] [expr {$y + 4.6}]
-    rect m3 [expr {$tail_x - 0.4}] [expr {$y - 1.0}] [expr {$pair_x + 70.24}] [expr {$y + 1.0}]
-    rect m3 [expr {$pair_x - 70.24}] [expr {$y - 4.6}] [expr {$outb_x + 0.4}] [expr {$y - 2.6}]
+    foreach net {A T B} {
+        rect m3 [expr {$pair_x - 37.96}] [expr {$y + $track($net) - 0.6}] [expr {$pair_x + 37.96}] [expr {$y + $track($net) + 0.6}]
+    }
 
-    # Neighbouring devices of one side share their drain, so the diffusions
-    # alternate between TAIL and the drain of the gates on either side.
-    for {set index 0} {$index < 27} {incr index} {
+    # the diffusions alternate between TAIL and a drain shared by two devices
+    for {set index 0} {$index < 15} {incr index} {
         set net T
-        if {$index % 2 == 0 && $index > 0 && $index < 26} {
+        if {$index % 2 == 0 && $index > 0 && $index < 14} {
             set net [lindex $gates $index]
         }
-        set x [expr {$pair_x - 69.94 + 5.38*$index}]
-        via via2 $x [expr {$y + $track($net)}] 0.2 1.4
+        via via2 [expr {$pair_x - 37.66 + 5.38*$index}] [expr {$y + $track($net)}] 0.2 1.0
     }
 
     # n-well tie: the guard ring joins the outer TAIL diffusions on Metal1
-    rect m1 [expr {$pair_x - 70.53}] [expr {$y - 4.9}] [expr {$pair_x - 69.79}] [expr {$y + 4.9}]
-    rect m1 [expr {$pair_x + 69.79}] [expr {$y - 4.9}] [expr {$pair_x + 70.53}] [expr {$y + 4.9}]
+    rect m1 [expr {$pair_x - 38.25}] [expr {$y - 4.9}] [expr {$pair_x - 37.51}] [expr {$y + 4.9}]
+    rect m1 [expr {$pair_x + 37.51}] [expr {$y - 4.9}] [expr {$pair_x + 38.25}] [expr {$y + 4.9}]
 
-    # gate stubs into the channel; the rows use opposite ends of each gate pad
+    # Dummy gates go to the guard ring on Metal1. VA takes the upper pads of
+    # even rows and the lower pads of odd rows, VB the other way round, so
+    # that two rows share each gate track.
     set index 0
     foreach net $gates {
-        set xg [expr {$pair_x - 67.25 + 5.38*$index}]
-        if {$y > $pair_y2} {
-            set x [expr {$xg - 1.5}]
-            rect m2 [expr {$x - 0.3}] $bus_y($net) [expr {$x + 0.3}] [expr {$y - 5.1}]
+        set x [expr {$pair_x - 34.97 + 5.38*$index}]
+        if {$net eq "T"} {
+            rect m1 [expr {$x - 0.5}] [expr {$y + 5.2}] [expr {$x + 0.5}] [expr {$y + 5.6}]
         } else {
-            set x [expr {$xg + 1.5}]
-            rect m2 [expr {$x - 0.3}] [expr {$y + 5.1}] [expr {$x + 0.3}] $bus_y($net)
+            set side [expr {($net eq "A") == ($row % 2 == 0) ? 1 : -1}]
+            via via2 $x [expr {$y + $side*5.22}] 0.6 0.2
         }
-        via via2 $x $bus_y($net) 0.6 0.5
         incr index
     }
-
-    via via3 $outa_x [expr {$y + $track(A)}] 0.6 2.0
-    via via3 $tail_x $y 0.6 2.0
-    via via3 $outb_x [expr {$y + $track(B)}] 0.6 2.0
+    incr row
 }
 
-# one n-well for both rows
-rect nwell [expr {$pair_x - 71.22}] [expr {$pair_y2 + 6.3}] [expr {$pair_x + 71.22}] [expr {$pair_y1 - 6.3}]
+# Metal4 straps, with VA up from the npn array and VB down from the rppd array
+set va_x [expr {$npn_x0 + 3.5*$npn_dx + 1.7}]
+set vb_x [expr {2*$pair_x - $va_x}]
+set outa_x [expr {$pair_x - 8.0}]
+set tail_x $pair_x
+set outb_x [expr {$pair_x + 8.0}]
+set pair_top [expr {$pair_y0 + 3*$pair_dy}]
+foreach {net x} [list A $outa_x T $tail_x B $outb_x] {
+    rect m4 [expr {$x - 0.4}] [expr {$pair_y0 - 4.0}] [expr {$x + 0.4}] [expr {$pair_top + 4.0}]
+    for {set row 0} {$row < 4} {incr row} {
+        via via3 $x [expr {$pair_y0 + $row*$pair_dy + $track($net)}] 0.6 0.8
+    }
+}
+foreach edge {0 2 4} {
+    via via3 $vb_x $gate_y($edge) 0.6 0.6
+}
+foreach edge {1 3} {
+    via via3 $va_x $gate_y($edge) 0.6 0.6
+}
 
-rect m3 [expr {$va_x - 0.4}] [expr {$bus_y(A) - 0.4}] [expr {$pair_x + 61.0}] [expr {$bus_y(A) + 0.4}]
-rect m3 [expr {$tail_x - 0.4}] [expr {$bus_y(T) - 0.4}] [expr {$pair_x + 69.2}] [expr {$bus_y(T) + 0.4}]
-rect m3 [expr {$pair_x - 61.0}] [expr {$bus_y(B) - 0.4}] [expr {$vb_x + 0.4}] [expr {$bus_y(B) + 0.4}]
-via via3 $tail_x $bus_y(T) 0.6 0.6
-via via3 $va_x $bus_y(A) 0.6 0.6
-
-rect m4 [expr {$outa_x - 0.4}] [expr {$pair_y2 + 2.6}] [expr {$outa_x + 0.4}] [expr {$pair_y1 + 4.6}]
-rect m4 [expr {$tail_x - 0.4}] [expr {$pair_y2 - 1.0}] [expr {$tail_x + 0.4}] [expr {$pair_y1 + 1.0}]
-rect m4 [expr {$outb_x - 0.4}] [expr {$pair_y2 - 4.6}] [expr {$outb_x + 0.4}] [expr {$pair_y1 - 2.6}]
-
-# VA from the npn array, joining both VA units of the middle row
+# VA joins both VA units of the middle npn row
 set va_y [expr {$npn_y0 + 2*$npn_dy + 0.6}]
-rect m3 [expr {$va_x - 0.4}] [expr {$va_y - 0.35}] [expr {$npn_x0 + 4*$npn_dx + 2.06}] [expr {$va_y + 0.35}]
+rect m3 [expr {$npn_x0 + 3*$npn_dx + 1.34}] [expr {$va_y - 0.35}] [expr {$npn_x0 + 4*$npn_dx + 2.06}] [expr {$va_y + 0.35}]
 via via3 $va_x $va_y 0.6 0.6
-rect m4 [expr {$va_x - 0.4}] [expr {$va_y - 0.4}] [expr {$va_x + 0.4}] [expr {$bus_y(A) + 0.4}]
+rect m4 [expr {$va_x - 0.4}] [expr {$va_y - 0.4}] [expr {$va_x + 0.4}] [expr {$gate_y(3) + 0.4}]
 
 # ---------------------------------------------------------------------------
 # rppd array: R3, R2base and the trim steps interleaved in three rows of 27,
 # one dummy at each end of a row
 
 # 2.9 um pitch keeps 0.42 um between the units' SalBlock (Sal.b)
-set res_x0 25.0
+set res_x0 7.55
 set res_dx 2.9
-set res_rows {117.0 101.0 85.0}
-set res_ring [list [expr {$res_x0 - 5.6}] 76.45 [expr {$res_x0 + 28*$res_dx + 5.6}] 125.55]
+set res_rows {128.5 112.5 96.5}
+set res_ring [list [expr {$res_x0 - 5.6}] [expr {[lindex $res_rows 2] - 8.55}] \
+    [expr {$res_x0 + 28*$res_dx + 5.6}] [expr {[lindex $res_rows 0] + 8.55}]]
 
 # Magic writes rppd without EXTBlock (111/0), so each unit cell carries its
 # own: the poly with its heads, grown by 0.18 um
@@ -341,11 +342,11 @@ pin TAP0 m2 [expr {$xs - 0.25}] $y1 [expr {$xs + 0.25}] $y2
 lassign $start(R3) row x y
 track $y $x $vb_x
 via via3 $vb_x $y 0.6 0.38
-rect m4 [expr {$vb_x - 0.4}] [expr {$bus_y(B) - 0.4}] [expr {$vb_x + 0.4}] [expr {$y + 0.3}]
-via via3 $vb_x $bus_y(B) 0.6 0.6
+rect m4 [expr {$vb_x - 0.4}] [expr {$gate_y(0) - 0.4}] [expr {$vb_x + 0.4}] [expr {$y + 0.3}]
 
 # NQ2, NQ3 and VTOP at the end, down the left side
-set exits [list R3 73.0 $npn_x0 R2B 72.0 [expr {$q3_x + 1.7}] S 71.0 {}]
+set ry [lindex $res_ring 1]
+set exits [list R3 [expr {$ry - 3.45}] $npn_x0 R2B [expr {$ry - 4.45}] [expr {$q3_x + 1.7}] S [expr {$ry - 5.45}] {}]
 foreach {kind y_exit x_down} $exits {
     lassign $end($kind) row x y
     set xs [side_x 2 $kind]
@@ -358,11 +359,11 @@ foreach {kind y_exit x_down} $exits {
         via via3 $x_down $y_exit 0.6 0.6
     }
 }
-rect m4 [expr {$npn_x0 - 0.4}] [expr {$npn_y0 + $npn_dy - 1.0}] [expr {$npn_x0 + 0.4}] 73.4
-rect m4 [expr {$q3_x + 1.3}] [expr {$q3_y + 0.2}] [expr {$q3_x + 2.1}] 72.4
+rect m4 [expr {$npn_x0 - 0.4}] [expr {$npn_y0 + $npn_dy - 1.0}] [expr {$npn_x0 + 0.4}] [expr {$ry - 3.05}]
+rect m4 [expr {$q3_x + 1.3}] [expr {$q3_y + 0.2}] [expr {$q3_x + 2.1}] [expr {$ry - 4.05}]
 
 # VSS: the resistor ring joins the npn ring, left of the pair
-set vss_x 24.05
+set vss_x 10.5
 rect m2 [expr {$vss_x - 0.25}] [lindex $npn_ring 3] [expr {$vss_x + 0.25}] [lindex $res_ring 1]
 via via1 $vss_x [lindex $npn_ring 3] 0.3 0.3
 via via1 $vss_x [lindex $res_ring 1] 0.3 0.3
@@ -370,13 +371,13 @@ via via1 $vss_x [lindex $res_ring 1] 0.3 0.3
 # ---------------------------------------------------------------------------
 # ports
 
-pin VSS m2 [expr {$vss_x - 0.25}] 55.0 [expr {$vss_x + 0.25}] 56.0
-pin VA m4 [expr {$va_x - 0.4}] 28.0 [expr {$va_x + 0.4}] 29.0
-pin VB m4 [expr {$vb_x - 0.4}] 80.0 [expr {$vb_x + 0.4}] 81.0
-pin VTOP m2 [expr {[side_x 2 S] - 0.25}] 71.5 [expr {[side_x 2 S] + 0.25}] 72.5
-pin TAIL m4 [expr {$tail_x - 0.4}] 52.0 [expr {$tail_x + 0.4}] 53.0
+pin VSS m2 [expr {$vss_x - 0.25}] 60.0 [expr {$vss_x + 0.25}] 61.0
+pin VA m4 [expr {$va_x - 0.4}] 60.0 [expr {$va_x + 0.4}] 61.0
+pin VB m4 [expr {$vb_x - 0.4}] 60.0 [expr {$vb_x + 0.4}] 61.0
+pin VTOP m2 [expr {[side_x 2 S] - 0.25}] [expr {$ry - 4.95}] [expr {[side_x 2 S] + 0.25}] [expr {$ry - 3.95}]
+pin TAIL m4 [expr {$tail_x - 0.4}] 60.0 [expr {$tail_x + 0.4}] 61.0
 pin OUTA m4 [expr {$outa_x - 0.4}] 60.0 [expr {$outa_x + 0.4}] 61.0
-pin OUTB m4 [expr {$outb_x - 0.4}] 55.0 [expr {$outb_x + 0.4}] 56.0
+pin OUTB m4 [expr {$outb_x - 0.4}] 60.0 [expr {$outb_x + 0.4}] 61.0
 
 set order {VSS VA VB VTOP TAIL OUTA OUTB}
 for {set tap 0} {$tap < 32} {incr tap} {
