@@ -40,10 +40,9 @@ let supply = v(row_supply)
 let level = v(row_level)
 destroy all
 
-* each run starts discharged, because a fresh operating point can land on the
-* zero-current state; a settled record before the dip shows the start-up
-
-* codes at both ends of the range, dips to 0.8 and 1.5 V, returns in 100 ns and 1 us
+* codes at both ends of the range, dips to 0.8 and 1.5 V, returns in 100 ns and 1 us.
+* Each run starts discharged, because a fresh operating point can land on the
+* zero-current state, and VREF has settled before the dip.
 foreach code -16 15
   let word = $code + 32 * ($code lt 0)
   let bit = 0
@@ -65,7 +64,7 @@ foreach code -16 15
       let vce_q3 = -1
       tran 20n 130u 0 50n uic
       meas tran settled avg v(vref) from=35u to=40u
-      meas tran peak max v(vref) from=80u to=130u
+      meas tran peak max v(vref) from=40u to=130u
       meas tran final avg v(vref) from=128u to=130u
       * every npn13G2 is diode-connected (VCB = 0), so its VCE is its collector node
       meas tran vce max v(xdut.va)

@@ -113,24 +113,27 @@ T {second stage: W/L 20, about 4 uA in weak inversion} 60 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RS_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 1 {name=l77 lab=NMS}
 C {lab_pin.sym} 400 1530 0 1 {name=l78 lab=NRS_1}
-T {source resistor: 20.6 kOhm, so a drift of OUTB while VDD is low returns as a small current error} 460 1420 0 0 0.2 0.2 {}
+T {source resistor: 31 kOhm, so a drift of OUTB while VDD is low returns as a small current error} 460 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RS_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1470 0 1 {name=l79 lab=NRS_1}
-C {lab_pin.sym} 800 1530 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 800 1530 0 1 {name=l80 lab=NRS_2}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RS_3 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1470 0 1 {name=l81 lab=NRS_2}
+C {lab_pin.sym} 1200 1530 0 1 {name=l82 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CC_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 1 {name=l81 lab=NCC}
-C {lab_pin.sym} 0 1830 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 0 1770 0 1 {name=l83 lab=NCC}
+C {lab_pin.sym} 0 1830 0 1 {name=l84 lab=VSS}
 T {two 63 um cmim, 12 pF in all, each under the kit's largest MIM (75 um square); bottom plate grounded} 60 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CC_2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1770 0 1 {name=l83 lab=NCC}
-C {lab_pin.sym} 400 1830 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 400 1770 0 1 {name=l85 lab=NCC}
+C {lab_pin.sym} 400 1830 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RZ_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1770 0 1 {name=l85 lab=NCC}
-C {lab_pin.sym} 800 1830 0 1 {name=l86 lab=NRZ_1}
+C {lab_pin.sym} 800 1770 0 1 {name=l87 lab=NCC}
+C {lab_pin.sym} 800 1830 0 1 {name=l88 lab=NRZ_1}
 T {zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.16 to 0.2 MHz crossover} 860 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RZ_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1770 0 1 {name=l87 lab=NRZ_1}
-C {lab_pin.sym} 1200 1830 0 1 {name=l88 lab=NRZ_2}
+C {lab_pin.sym} 1200 1770 0 1 {name=l89 lab=NRZ_1}
+C {lab_pin.sym} 1200 1830 0 1 {name=l90 lab=NRZ_2}
 C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RZ_3 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2070 0 1 {name=l89 lab=NRZ_2}
-C {lab_pin.sym} 0 2130 0 1 {name=l90 lab=OUTB}
+C {lab_pin.sym} 0 2070 0 1 {name=l91 lab=NRZ_2}
+C {lab_pin.sym} 0 2130 0 1 {name=l92 lab=OUTB}

@@ -18,10 +18,11 @@ The figures below come from one run of ``make crossings``, which is::
       --corner ss_cold_3v6,ff_hot_2v3,ss_bcs_cold_2v3,ss_bcs_cold_3v6,ss_bcs_hot_2v3,ss_bcs_hot_3v6,ff_wcs_cold_2v3,ff_wcs_cold_3v6,ff_wcs_hot_2v3,ff_wcs_hot_3v6,ss_hot_2v3,ff_cold_2v3,sf_27c_2v3,fs_27c_2v3 \
       --samples 0 --out build/crossings -j 5
 
-It took 30 minutes on five cores. Every cell is simulated from its schematic
-except ninvref_core, whose netlist is extracted from the drawn layout (the
-input pair in two rows of eight, as ``layout/ninvref_core.tcl`` stood at commit
-b4b2027). The target copies ``spec/table.md`` and ``spec/values.csv`` from the
+It took 30 minutes on five cores. The project stood at commit b4b2027, so the
+run had that commit's benches, ``rshunt=1e12`` and the first drawn core (the
+input pair in two rows of eight). Every cell is simulated from its schematic
+except ninvref_core, whose netlist is extracted from that layout. The target
+copies ``spec/table.md`` and ``spec/values.csv`` from the
 out folder into ``crossings/``, because signoff empties the out folder on every
 run.
 
@@ -746,5 +747,9 @@ signoff voided the run.
      - ``doAnalyses: TRAN:  Timestep too small; time = 0.000378258, timestep = 2.5e-19: trouble with xdut.xcore.x161:npn13g2_nx_vbic-instance q.xdut.xcore.x161.qnpn13g2``
 
 The startup bench solved at the same three points. It sets ``option
-trtol=1`` to carry the npn13G2 thermal node through the ramp, and
-``benches/bias_start.sp`` does not.
+trtol=1`` to carry the npn13G2 thermal node through the ramp, which
+``benches/bias_start.sp`` did not at b4b2027. Copies of the three run folders
+with that line added to ``run.sp`` were run again by hand (``ngspice -b
+run.sp``), and all three solved with settle_us 0 and final_dev_pct under
+0.0002 %. Commit 3fe1cad adds the line to the bench, so ``make crossings``
+must be run again before these three points count as met.

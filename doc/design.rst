@@ -94,13 +94,13 @@ l=5u. The master is four units and each branch five, so the second stage's
 Loop
 ----
 
-The second stage, an NMOS of w=40u l=2u in weak inversion over a 20.6 kOhm
+The second stage, an NMOS of w=40u l=2u in weak inversion over a 31 kOhm
 rppd source resistor, sinks the current of the mirror's diode-connected
 master. VG therefore follows VDD by itself, and the amplifier never swings VG
 with the supply. The compensation is a grounded RC on the first-stage output
 OUTB: two 63 um cmim in parallel (12 pF) in series with 31 kOhm of rppd. Its
-zero sits near 0.4 MHz, above the crossover of 0.16 to 0.20 MHz, and the loop
-has 95 to 100 degrees of margin and 50 to 56 dB of DC gain over the corners
+zero sits near 0.4 MHz, above the crossover of 0.12 to 0.15 MHz, and the loop
+has 94 to 97 degrees of margin and 47 to 53 dB of DC gain over the corners
 (loop bench). Each cmim stays under the kit's largest MIM of 75 um square.
 
 We used Miller compensation from VG to OUTB at first. It coupled every VDD

@@ -184,7 +184,7 @@ locked limits it includes.
        VG down.
      - serious
      - The compensation is a grounded RC on OUTB (two 63 um cmim, 12 pF, and
-       31 kOhm), CF is gone, and the second stage has a 20.6 kOhm source
+       31 kOhm), CF is gone, and the second stage has a 31 kOhm source
        resistor.
      - brownout_peak and brownout_recover (own rows, every corner); phase_margin
        and psrr_10k rerun
@@ -232,7 +232,7 @@ locked limits it includes.
        crossover, and the brown-out row bounded only the peak, not a dip
        after the return.
      - minor
-     - The loop aims are restated as 50 dB or more and 0.16 to 0.2 MHz with
-       95 degrees, and the brown-out bench also reports the time until VREF
-       is back within 1 %.
+     - The loop aims are restated as 47 dB or more and a crossover of 0.12
+       to 0.15 MHz with over 90 degrees, and the brown-out bench also reports
+       the time until VREF is back within 1 %.
      - phase_margin; brownout_recover (own row)

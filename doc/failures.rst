@@ -158,11 +158,14 @@ were tried, each on the brownout bench at fast:
    MS returns with twice its current.
 3. The same RC with 12 pF, as two 63 um cmim, and a 20.6 kOhm source resistor
    under MS. The current error from that drift is now a fraction of MS's
-   current, and the worst case is 3.97 % (1.5 V dip, 100 ns, code -16), with
-   VREF back within 1 % after at most 4.7 us at tt, slow and fast.
+   current, and the worst case at the three corners is 3.96 % (1.5 V dip,
+   100 ns, code -16, fast). The crossings (doc/crossings.rst) then found
+   5.31 % at ss with bcs passives, -40 C and 3.6 V.
+4. The source resistor at 31 kOhm. That crossing reads 4.78 % and fast
+   3.85 % (brownout bench).
 
-The loop now crosses over at 0.16 to 0.20 MHz with 95 to 100 degrees, and the
-DC loop gain is 50 dB at fast, 54 at tt and 56 at slow (loop bench).
+The loop now crosses over at 0.12 to 0.15 MHz with 94 to 97 degrees, and the
+DC loop gain is 47 dB at fast, 51 at tt and 53 at slow (loop bench).
 
 Brownout bench starting on the zero-current state
 -------------------------------------------------
@@ -242,7 +245,13 @@ Operating points failing at fast on the compact core
 After the core was compacted, the first operating point of psrr, line (125 C)
 and tc (3.6 V) at fast failed, with a singular matrix in the inner base and
 emitter of two Q2 units, then failed gmin and source stepping and the
-transient fallback. The extracted devices are the same as before, so the
-node order decides it. noopiter cured psrr and tc but not line, and itl1=1000,
-gminsteps=100 and srcsteps=100 cured none. rshunt=1e11 (in place of 1e12)
-cured all three and moves VREF by under 0.1 mV (tc bench, fast).
+transient fallback. The extracted devices were the same as before, so the
+node order decided it. noopiter cured psrr and tc but not line, and
+itl1=1000, gminsteps=100 and srcsteps=100 cured none. rshunt=1e11 cured all
+three, but the next whole run stopped 13 of 40 start-up samples at slow and
+the 1 ms ramp with 'Timestep too small'. With the second stage's source
+resistor at 31 kOhm (see the supply steps above) the operating points at fast
+solve with rshunt=1e12, and so do those start-up samples, so 1e12 stays. We
+note that the whole circuit's operating points at fast and its start-up at
+slow remain sensitive to node order, and that the 100-sample run in
+doc/mismatch100.rst records every run that did not solve.

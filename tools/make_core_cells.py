@@ -36,7 +36,7 @@ SIZES = {
     "cc_w": "63u",
     "cc_l": "63u",
     "rz_units": 3,
-    "rs_units": 2,
+    "rs_units": 3,
     "rz_l": "80u",
 }
 NOTE = "typed out by tools/make_core_cells.py from its size table"
@@ -190,7 +190,7 @@ def amp(s):
         bottom = "VSS" if k == count - 1 else f"NRS_{k + 1}"
         x, y = grid.next()
         sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
-                     note="source resistor: 20.6 kOhm, so a drift of OUTB while VDD is low returns as a small current error" if k == 0 else None)
+                     note="source resistor: 31 kOhm, so a drift of OUTB while VDD is low returns as a small current error" if k == 0 else None)
     grid.new_row()
 
     # compensation: RC from OUTB to ground, so a VDD edge never couples into the second stage
