@@ -81,13 +81,11 @@ check-rules: build/layout/ninvref_core.gds
 # crossings of the specification's ranges, run by hand and never in CI
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_2v3,ss_bcs_cold_2v3,ss_bcs_cold_3v6,ss_bcs_hot_2v3,ss_bcs_hot_3v6,ff_wcs_cold_2v3,ff_wcs_cold_3v6,ff_wcs_hot_2v3,ff_wcs_hot_3v6,ss_hot_2v3,ff_cold_2v3,sf_27c_2v3,fs_27c_2v3
 
-# The out folder is emptied on every run, so its table is copied into crossings/
-# even when a row misses.
+# its table is left in build/crossings/spec, and doc/crossings.rst records it
 .PHONY: crossings
 crossings: netlists layout
 	signoff sim crossings/ninvref_crossings.toml loop psrr line tc startup bias_start brownout \
-	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 5; \
-	status=$$?; cp build/crossings/spec/table.md build/crossings/spec/values.csv crossings/; exit $$status
+	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 5
 
 # 100 mismatch samples of trim and tc, run by hand and never in CI
 .PHONY: mismatch100

@@ -255,3 +255,16 @@ solve with rshunt=1e12, and so do those start-up samples, so 1e12 stays. We
 note that the whole circuit's operating points at fast and its start-up at
 slow remain sensitive to node order, and that the 100-sample run in
 doc/mismatch100.rst records every run that did not solve.
+
+Start-up samples stopping in a Q2 unit at slow
+----------------------------------------------
+
+With the 31 kOhm source resistor, the start-up case in make check (slow,
+3.6 V, 1 ms ramp, seed 3) stopped again with 'Timestep too small' in a Q2
+unit at 597 us for one of eight samples. A step limit of 100 ns, rshunt=1e13
+and maxord=2 each stopped at the same point. trtol=3 in the start-up deck
+carried that sample but stopped another. gmin=1e-13, a tenth of ngspice's
+default junction shunt, carried all eight and twenty more start-up samples at
+slow and both supply ends, and every tc sample at slow and fast still solves
+(startup and tc benches). It now stands in the [spice] options of both
+configurations.
