@@ -59,8 +59,8 @@ locked limits it includes.
        kit's 3.3 V rating, and signoff does not check device voltages.
      - serious
      - The mirror, the pair and the start-up stay within 3.3 V with a
-       current-limited kick. The stress bench reports the largest |VGS| and
-       |VDS| of each block.
+       current-limited kick. The stress bench reports the largest \|VGS\| and
+       \|VDS\| of each block.
      - stress_kept (own row, VDD = 3.6 V at every corner); the stress bench
        prints every block
    * - R6
@@ -163,7 +163,7 @@ locked limits it includes.
        adjacent points may differ by at most 3 mV.
      - line_regulation, tc_box; the dead-reference and jump tests
    * - R18
-     - stress_kept left out the input pair and the bias, and |VGD| and |VGB|.
+     - stress_kept left out the input pair and the bias, and \|VGD\| and \|VGB\|.
      - minor
      - The stress bench now reports all four voltages of every HV MOS, and
        stress_kept holds the mirror, amplifier, start-up, bias and core. The

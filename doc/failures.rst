@@ -141,7 +141,7 @@ only by ngspice's transient fallback after gmin and source stepping failed
 converges at every corner (line bench, tt, slow and fast).
 
 VREF overshoot when VDD returns from a dip
------------------------------------------
+------------------------------------------
 
 At fast (ff, 125 C), with VDD settled at 3.6 V, a dip to 1.5 V for 40 us and a
 return in 100 ns drove VREF 34.9 % above its settled value, and a dip to

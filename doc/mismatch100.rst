@@ -15,7 +15,10 @@ The figures below come from one run of ``make mismatch100``, which is::
 
 It took 47 minutes on four cores. The run had ``signoff/ninvref.toml`` and the
 benches of commit b4b2027 (``rshunt=1e12``) and the compact core of commit
-3fe1cad (the input pair in four rows of four). Every cell is simulated from its
+3fe1cad (the input pair in four rows of four). It has not been run again since
+the second stage's source resistor went from 20.6 to 31 kOhm, bias_start got
+trtol=1 and gmin went to 1e-13, so the runs that did not solve below are those
+of that state. Every cell is simulated from its
 schematic except ninvref_core, whose netlist is extracted from that layout.
 
 The seed numbers the samples 42420001 to 42420100. The trim rows with

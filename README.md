@@ -38,74 +38,110 @@ benches.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ninvref.toml` on
-the schematic netlists, the run that `make check` makes. The tt column is the
-typical corner (tt, 3.3 V, 27 C), taken at the worst of the supply,
-temperature and ramp points that the row names. The last column is the worst
-value over all three corners, and where it fell. slow is ss, 2.3 V and -40 C,
-fast is ff, 3.6 V and 125 C.
+Every figure below comes from one whole `signoff run signoff/ninvref.toml`,
+the run that `make check` makes, in the clean-clone run of `.ci/run` on commit a11363c, whose design is the one committed here. The core (ninvref_core) is
+simulated from its extracted layout (capacitance only) and every other cell
+from its schematic. The tt column is the typical corner (tt, 3.3 V, 27 C),
+taken at the worst of the supply, temperature and ramp points that the row
+names. The last column is the worst value over all three corners, and where
+it fell. slow is ss, 2.3 V and -40 C with wcs passives, fast is ff, 3.6 V and
+125 C with bcs passives.
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
-| trim_accuracy, 30 mismatch samples | -4 to 4 mV | -2.95 to 2.86 mV | tt only |
-| untrimmed_spread (stretch), 3 sigma | 50 mV | 33.9 mV | tt only |
-| trim_step | at most 8 mV | 5.70 mV | 7.70 mV, fast |
+| trim_step | at most 8 mV | 5.68 mV | 5.68 mV, fast |
 | trim_range | at least 2 codes | 15 codes | 14 codes, fast |
-| trim_range_mismatch | at least 2 codes | 12 codes | tt only |
-| tc_box | at most 50 ppm/C | 8.06 ppm/C (3.6 V) | 13.1 ppm/C, fast, 2.3 V |
-| tc_typical (stretch) | at most 25 ppm/C | 8.12 ppm/C | tt only |
-| accuracy | at most 18 mV | -0.83 mV (2.3 V) | -5.16 mV, fast, 2.3 V |
-| line_regulation | at most 4 mV | 0.32 mV (125 C) | 0.34 mV, fast, 125 C |
-| psrr_10k | at least 40 dB | 59.4 dB | 58.3 dB, slow |
-| psrr_dc (stretch) | at least 60 dB | 85.9 dB | 70.9 dB, fast |
-| phase_margin | at least 55 deg | 75.1 deg | 71.9 deg, fast |
-| startup_settle | at most 50 us | 4.76 us (10 us ramp, 3.6 V) | 4.97 us, slow, 10 us ramp, 3.6 V |
-| bias_startup | at most 50 us | 0 us | 0 us, every corner |
+| tc_box | at most 50 ppm/C | 13.3 ppm/C (2.3 V) | 13.8 ppm/C, slow, 2.3 V |
+| tc_typical (stretch) | at most 25 ppm/C | 12.4 ppm/C | tt only |
+| accuracy | at most 18 mV | 2.92 mV (2.3 V) | 3.11 mV, slow, 2.3 V |
+| line_regulation | at most 4 mV | 0.32 mV (125 C) | 0.33 mV, fast, 125 C |
+| psrr_10k | at least 40 dB | 57.5 dB | 56.4 dB, fast |
+| psrr_dc (stretch) | at least 60 dB | 86.1 dB | 70.9 dB, fast |
+| phase_margin | at least 55 deg | 95.8 deg | 93.8 deg, fast |
+| startup_settle | at most 50 us | 5.87 us (10 us ramp, 3.6 V) | 8.39 us, slow, 10 us ramp, 3.6 V |
+| bias_startup | at most 50 us | 0 us | 2.52 us, slow, 10 us ramp, 3.6 V |
 | supply_current | at most 45 uA | 27.7 uA | tt only |
 | model_agreement, logic and flow rows | | not built yet | |
 
-The project adds four rows of its own. They hold in the same run at every
-corner.
+The mismatch rows draw fixed-seed samples. Each is given as its worst sample,
+and the mean and sigma over its samples.
+
+| row | limit | samples | worst | mean | sigma |
+|---|---|---|---|---|---|
+| trim_accuracy (tt) | -4 to 4 mV | 30 | 2.91 mV | 0.43 mV | 1.72 mV |
+| trim_range_mismatch (tt) | at least 2 codes | 30 | 8 codes | 12.9 codes | 1.96 codes |
+| tc_box_mismatch (every corner, both supply ends) | at most 50 ppm/C | 60 | 33.2 ppm/C (slow, 2.3 V) | 14.2 ppm/C | 6.1 ppm/C |
+| accuracy_mismatch (every corner, both supply ends) | at most 18 mV | 60 | 7.01 mV (slow, 2.3 V) | 3.20 mV | 1.44 mV |
+| startup_mismatch (slow, both ramps and supply ends) | at most 50 us | 40 | 9.02 us | 4.15 us | 4.21 us |
+
+untrimmed_spread is a stretch row and misses: its mean plus or minus three
+sigma spans -52.9 to 54.3 mV over these 30 samples, against 50 mV. The same row
+over 100 other samples read -37.4 to 36.4 mV (doc/mismatch100.rst), so we
+read the 30-sample sigma as a high draw, but the miss stands in
+`signoff/pending`.
+
+The project adds rows of its own, each for a case of the design review. They
+hold in the same run at every corner.
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
 | loop_method, known loop's margin error | at most 0.5 deg | 0.0007 deg | 0.0007 deg |
-| startup_final, VREF at the end against its DC solution | at most 1 % | 0.0004 % | 0.0005 %, slow |
-| bias_final, amplifier bias at the end against its DC solution | at most 5 % | 0.0001 % | 0.0001 %, slow |
-| stress_kept, mirror, amplifier and start-up at 3.6 V | at most 3.3 V | 2.98 V | 3.18 V, fast |
+| startup_final, VREF at the end against its DC solution | at most 1 % | 0.0005 % | 0.0005 %, tt |
+| bias_final, amplifier bias at the end against its DC solution | at most 5 % | under 0.0001 % | 0.0002 %, slow |
+| stress_kept, mirror, amplifier, start-up, bias and pair at 3.6 V | at most 3.3 V | 2.98 V | 3.18 V, fast |
+| brownout_peak, VREF above settled after a supply dip | at most 5 % | 3.28 % | 3.85 %, fast |
+| brownout_recover, back within 1 % after the dip | at most 50 us | 4.59 us | 4.68 us, slow |
 
-`signoff/pending` lists what is not built or not met yet, with its reason.
+The core's own configuration, `signoff/ninvref_core.toml`, signs off the
+drawn core alone: the kit's DRC deck finds no error, LVS matches, and
+ptat_current, the current at which VA equals VB, is 5.11 uA at tt, 3.61 uA at slow and 7.50 uA at fast (3.4 to 7.8 uA),
+on the extracted netlist. The cell is 92.7 by 136.0 um. Our own rule script
+finds no LU.b or wide-line spacing fault in it.
+
+The crossings of the specification's ranges (doc/crossings.rst) and 100
+mismatch samples (doc/mismatch100.rst) are run outside CI, with their misses
+recorded there. `signoff/pending` lists what is not built or not met yet, with
+its reason.
 
 ## Use
 
 ```
-make          # netlists the cells with xschem, then runs every bench at tt and prints its figures
-make check    # tests of the measurement scripts, then the whole sign-off
+make          # netlists the cells, draws the core, then runs every bench at tt and prints its figures
+make check    # tests, our own layout rules, the start-up case, then signoff run on every configuration in signoff/
 ```
 
 `make CORNER=slow` runs the benches at another corner, and
-`make sim BENCH=loop CORNER=fast` runs one bench.
+`make sim BENCH=loop CORNER=fast` runs one bench. `make layout` draws the core
+into build/layout, `make check-rules` measures LU.b and the wide-line spacing
+on it, and `make layout-png` redraws its picture. `make crossings` and
+`make mismatch100` run the long sweeps that stay out of CI.
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-xschem, ngspice with the kit's OSDI models, Python 3 with pytest, and
-`signoff`, the team's sign-off command. `signoff run signoff/ninvref.toml`
+xschem, ngspice with the kit's OSDI models, Magic, a Python with KLayout's
+module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Python 3 with pytest,
+and `signoff`, the team's sign-off command. `signoff run signoff/ninvref.toml`
 judges every row of the specification at every corner it names, the planted
-faults and the locked limits. Its last line gives the verdict, and only
+faults and the locked limits, and `signoff run signoff/ninvref_core.toml`
+judges the drawn core's DRC, LVS, extraction, its own row and the planted
+layout fault. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-`.ci/run` installs what the build uses and runs `make check`.
+`.ci/run` installs what the build uses and runs `make check`. The last whole
+run took 23 minutes for `make check` (1401 s, alongside another 3-core run).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells | xschem schematics and symbols of the seven leaf cells |
+| layout | the Magic script that draws ninvref_core |
 | spice | the trim path and the top level, as SPICE |
 | benches | one ngspice deck a bench, and the script that turns their records into figures |
-| signoff | the sign-off configuration, the locked limits, the target and the pending list |
-| tools | generators of the cells, the mux tree and the symbols |
-| tests | measurement tests, their cases and the planted faults |
-| doc | design, design review and design failures |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration of the crossing corners, run outside CI |
+| tools | generators of the cells, the mux tree and the symbols, the layout rule script and the layout picture |
+| tests | measurement and rule tests, their cases and the planted faults |
+| doc | design, design review, design failures, crossings, 100 mismatch samples, the core's picture |
