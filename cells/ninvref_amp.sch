@@ -130,7 +130,7 @@ C {lab_pin.sym} 400 1830 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RZ_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1770 0 1 {name=l87 lab=NCC}
 C {lab_pin.sym} 800 1830 0 1 {name=l88 lab=NRZ_1}
-T {zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.16 to 0.2 MHz crossover} 860 1720 0 0 0.2 0.2 {}
+T {zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.12 to 0.15 MHz crossover} 860 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RZ_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 1 {name=l89 lab=NRZ_1}
 C {lab_pin.sym} 1200 1830 0 1 {name=l90 lab=NRZ_2}

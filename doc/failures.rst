@@ -174,7 +174,7 @@ The first brownout deck started each transient from an operating point, which
 landed on the zero-current state with VREF at 0 V. Each run now starts
 discharged and ramps VDD to its level in 10 us, and the settled value is read
 after 35 us. The same deck first read the supply from a vector whose name was
-also a node of the circuit, so the PWL source ramped to 0 V. The helper nodes
+also a node of the circuit, so the PWL source ramped to 0 V. Those two nodes
 are now named row_supply and row_level.
 
 Start-up stopping as a shifter flips

@@ -151,6 +151,16 @@ def mirror(s):
     return sheet.text()
 
 
+def rppd_string(sheet, grid, name, inner, top, bottom, count, length, note):
+    """count rppd units in series from top down to bottom, the note on the first."""
+    for k in range(count):
+        upper = top if k == 0 else f"{inner}_{k}"
+        lower = bottom if k == count - 1 else f"{inner}_{k + 1}"
+        x, y = grid.next()
+        sheet.device("rppd", f"{name}_{k + 1}", x, y, {"P": upper, "M": lower}, {"l": length},
+                     note=note if k == 0 else None)
+
+
 def amp(s):
     sheet = Sheet(NOTE, -600, -500)
     for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "TAIL"), ("iopin", "OUTA"),
@@ -184,13 +194,8 @@ def amp(s):
         x, y = grid.next()
         sheet.device("nmos", f"MS_{k + 1}", x, y, {"D": "VG", "G": "OUTB", "S": "NMS", "B": "VSS"},
                      {"w": s["cs_w"], "l": s["cs_l"]}, note="second stage: W/L 20, about 4 uA in weak inversion" if k == 0 else None)
-    count = s["rs_units"]
-    for k in range(count):
-        top = "NMS" if k == 0 else f"NRS_{k}"
-        bottom = "VSS" if k == count - 1 else f"NRS_{k + 1}"
-        x, y = grid.next()
-        sheet.device("rppd", f"RS_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
-                     note="source resistor: 31 kOhm, so a drift of OUTB while VDD is low returns as a small current error" if k == 0 else None)
+    rppd_string(sheet, grid, "RS", "NRS", "NMS", "VSS", s["rs_units"], s["rz_l"],
+                "source resistor: 31 kOhm, so a drift of OUTB while VDD is low returns as a small current error")
     grid.new_row()
 
     # compensation: RC from OUTB to ground, so a VDD edge never couples into the second stage
@@ -198,13 +203,8 @@ def amp(s):
         x, y = grid.next()
         sheet.device("cmim", f"CC_{k + 1}", x, y, {"c0": "NCC", "c1": "VSS"}, {"w": s["cc_w"], "l": s["cc_l"]},
                      note="two 63 um cmim, 12 pF in all, each under the kit's largest MIM (75 um square); bottom plate grounded" if k == 0 else None)
-    count = s["rz_units"]
-    for k in range(count):
-        top = "NCC" if k == 0 else f"NRZ_{k}"
-        bottom = "OUTB" if k == count - 1 else f"NRZ_{k + 1}"
-        x, y = grid.next()
-        sheet.device("rppd", f"RZ_{k + 1}", x, y, {"P": top, "M": bottom}, {"l": s["rz_l"]},
-                     note="zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.16 to 0.2 MHz crossover" if k == 0 else None)
+    rppd_string(sheet, grid, "RZ", "NRZ", "NCC", "OUTB", s["rz_units"], s["rz_l"],
+                "zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.12 to 0.15 MHz crossover")
     return sheet.text()
 
 
