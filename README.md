@@ -39,7 +39,7 @@ benches.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/ninvref.toml`,
-the run that `make check` makes, in the clean-clone run of `.ci/run` on commit a11363c, whose design is the one committed here. The core (ninvref_core) is
+the run that `make check` makes, in the clean-clone run of `.ci/run` on commit daba782. The core (ninvref_core) is
 simulated from its extracted layout (capacitance only) and every other cell
 from its schematic. The tt column is the typical corner (tt, 3.3 V, 27 C),
 taken at the worst of the supply, temperature and ramp points that the row
@@ -130,7 +130,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 `.ci/run` installs what the build uses and runs `make check`. The last whole
-run took 23 minutes for `make check` (1401 s, alongside another 3-core run).
+run took 18 minutes for `make check` (1060 s on 8 cores).
 
 ## Files
 
