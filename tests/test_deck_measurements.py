@@ -1,9 +1,9 @@
 """The measurements of the bias_start, idd and psrr benches on records whose answer is known by hand."""
 import os
-import re
-import subprocess
 
 import pytest
+
+from ngspice_run import run_deck
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -25,14 +25,7 @@ def run_case(name, tmp_path, supply=None):
     deck = tmp_path / name
     deck.write_text(text)
 
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return result.returncode, figures, result.stdout
+    return run_deck(deck, tmp_path)
 
 
 def measurement(path, bench):

@@ -1,23 +1,17 @@
 """The loop bench's injection method on loops whose answer is known by hand."""
 import os
-import re
-import subprocess
 
 import pytest
+
+from ngspice_run import run_deck
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def run_case(name, tmp_path):
-    result = subprocess.run(["ngspice", "-b", os.path.join(CASES, name)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return result.returncode, figures
+    code, figures, _ = run_deck(os.path.join(CASES, name), tmp_path)
+    return code, figures
 
 
 def measurement(path):
