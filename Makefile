@@ -91,3 +91,10 @@ crossings: netlists layout
 .PHONY: mismatch100
 mismatch100: netlists layout
 	signoff sim signoff/ninvref.toml trim tc --samples 100 --seed 4242 --out build/mismatch100 -j 4
+
+# the datasheet's curves from a whole signoff run's records; needs matplotlib
+SPEC ?= build/signoff/ninvref/spec
+RUN ?= signoff run signoff/ninvref.toml
+.PHONY: plots
+plots:
+	python3 tools/datasheet_plots.py $(SPEC) doc/plots "$(RUN)"

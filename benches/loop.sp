@@ -81,6 +81,8 @@ let ti = i(vinject)/i(vsense)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+set wr_singlescale
+wrdata loop_gain.txt tdb tph
 
 * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
 if abs(tph[0]) > 10
