@@ -297,10 +297,11 @@ def logical_lines(text):
     return lines
 
 
-def hv_devices(text):
+def hv_devices(text, paths=False):
     """Every kit HV MOS of the netlist as (block, drain, gate, source, body), with
     nets named as ngspice names them (xdut.xamp.ncc). The block is the first
-    instance below the top level's instance (xdut.xamp gives amp).
+    instance below the top level's instance (xdut.xamp gives amp). With paths,
+    each tuple ends with the device's instance path (xdut.xtrim.xshift0.xmp1).
     """
     definitions = {}
     top = []
@@ -333,7 +334,8 @@ def hv_devices(text):
             if model in KIT_MOS:
                 if len(resolved) != 4 or len(path) < 3:
                     raise BenchError(f"{'.'.join(path)}: not a four-terminal device inside a block")
-                devices.append((path[1].lstrip("x"), *resolved))
+                device = (path[1].lstrip("x"), *resolved)
+                devices.append(device + (".".join(path),) if paths else device)
             elif model in definitions:
                 ports, body = definitions[model]
                 if len(ports) != len(resolved):
@@ -363,7 +365,7 @@ def device_stress(devices, vectors):
         return max(abs(a - b) for a, b in zip(first, second))
 
     worst = {}
-    for block, drain, gate, source, body in devices:
+    for block, drain, gate, source, body, *_ in devices:
         d, g, s, b = voltage(drain), voltage(gate), voltage(source), voltage(body)
         found = {"vgs": largest(g, s), "vds": largest(d, s), "vgd": largest(g, d), "vgb": largest(g, b)}
         old = worst.setdefault(block, dict.fromkeys(VOLTAGES, 0.0))
