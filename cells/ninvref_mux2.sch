@@ -4,35 +4,57 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/make_trim_cells.py} -500 -700 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -430 0 0 {name=p3 lab=A}
-C {ipin.sym} -400 -400 0 0 {name=p4 lab=B}
-C {ipin.sym} -400 -370 0 0 {name=p5 lab=S}
-C {ipin.sym} -400 -340 0 0 {name=p6 lab=SB}
-C {opin.sym} -300 -430 0 0 {name=p7 lab=Y}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=Y}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {NMOS carries the low taps} 60 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=A}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=S}
-C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=Y}
-C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=VDD}
-T {twice as wide, for taps near 1.4 V at VDD 2.3 V} 60 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=B}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=S}
-C {lab_pin.sym} 520 30 0 1 {name=l11 lab=Y}
-C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VSS}
-T {as MNA} 560 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=MPB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l13 lab=B}
-C {lab_pin.sym} 480 -300 0 0 {name=l14 lab=SB}
-C {lab_pin.sym} 520 -270 0 1 {name=l15 lab=Y}
-C {lab_pin.sym} 520 -300 0 1 {name=l16 lab=VDD}
-T {as MPA} 560 -380 0 0 0.2 0.2 {}
+T {NMOS carries the low taps} 20 -40 0 0 0.2 0.2 {}
+T {twice as wide, for taps near 1.4 V at VDD 2.3 V} 450 -220 0 0 0.2 0.2 {}
+T {as MNA} 20 200 0 0 0.2 0.2 {}
+T {as MPA} 450 20 0 0 0.2 0.2 {}
+N -100 -300 430 -300 {lab=VDD}
+N -100 300 170 300 {lab=VSS}
+N 180 -180 180 -150 {lab=A}
+N 180 -180 420 -180 {lab=A}
+N 420 -180 420 -150 {lab=A}
+N -100 -180 180 -180 {lab=A}
+N 180 -90 180 -60 {lab=Y}
+N 180 -60 420 -60 {lab=Y}
+N 420 -90 420 -60 {lab=Y}
+N 420 -60 560 -60 {lab=Y}
+N 220 -120 240 -120 {lab=SB}
+N 360 -120 380 -120 {lab=S}
+N 170 -120 180 -120 {lab=VSS}
+N 170 -120 170 -70 {lab=VSS}
+N 420 -120 430 -120 {lab=VDD}
+N 430 -300 430 -120 {lab=VDD}
+N 180 60 180 90 {lab=B}
+N 180 60 420 60 {lab=B}
+N 420 60 420 90 {lab=B}
+N -100 60 180 60 {lab=B}
+N 180 150 180 180 {lab=Y}
+N 180 180 420 180 {lab=Y}
+N 420 150 420 180 {lab=Y}
+N 420 180 560 180 {lab=Y}
+N 220 120 240 120 {lab=S}
+N 360 120 380 120 {lab=SB}
+N 170 120 180 120 {lab=VSS}
+N 170 120 170 300 {lab=VSS}
+N 420 120 430 120 {lab=VDD}
+N 430 70 430 120 {lab=VDD}
+N 560 0 560 180 {lab=Y}
+N 560 0 640 0 {lab=Y}
+N 560 -60 560 0 {lab=Y}
+C {iopin.sym} -100 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -100 300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -100 -180 0 0 {name=p3 lab=A}
+C {ipin.sym} -100 60 0 0 {name=p4 lab=B}
+C {ipin.sym} -100 -20 0 0 {name=p5 lab=S}
+C {ipin.sym} -100 20 0 0 {name=p6 lab=SB}
+C {opin.sym} 640 0 0 0 {name=p7 lab=Y}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -120 0 1 {name=MNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -120 0 0 {name=MPA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -120 0 1 {name=l1 lab=SB}
+C {lab_pin.sym} 360 -120 0 0 {name=l2 lab=S}
+C {lab_pin.sym} 170 -70 0 0 {name=l3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 120 0 1 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 120 0 1 {name=l4 lab=S}
+C {lab_pin.sym} 360 120 0 0 {name=l5 lab=SB}
+C {lab_pin.sym} 430 70 0 1 {name=l6 lab=VDD}

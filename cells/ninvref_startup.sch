@@ -4,94 +4,157 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -640 0 0 {name=p3 lab=VG}
-C {iopin.sym} -400 -610 0 0 {name=p4 lab=PB}
-T {MN2 and MN3 sink a limited current from VG and PB until the bias's own current and the mirror current both flow. No latch, so it fires again after a brown-out.} -400 -820 0 0 0.3 0.3 {}
-
-T {pull-up reference} -80 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=LIMIT}
-C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=LIMIT}
-T {wide diode drops about one threshold, so MP2 sees at most 3.2 V at 3.6 V} -80 -510 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP2 l=200u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=LIMIT}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 20 -100 0 1 {name=l7 lab=LIMIT}
-C {lab_pin.sym} 20 -70 0 1 {name=l8 lab=KICK}
-T {long and narrow: 25 to 140 nA from 2.3 to 3.6 V, own well at LIMIT} -80 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 1 {name=l9 lab=KICK}
-C {lab_pin.sym} 0 230 0 1 {name=l10 lab=VDD}
-T {0.15 pF lifts KICK on a fast supply ramp, before MP2's channel has formed; bottom plate on VDD} -80 280 0 0 0.2 0.2 {}
-
-T {current-limited kick} 240 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l11 lab=KICK}
-C {lab_pin.sym} 280 100 0 0 {name=l12 lab=KICK}
-C {lab_pin.sym} 320 100 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 320 130 0 1 {name=l14 lab=VSS}
-T {diode of the kick mirror} 240 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l15 lab=VG}
-C {lab_pin.sym} 580 100 0 0 {name=l16 lab=KICK}
-C {lab_pin.sym} 620 100 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 620 130 0 1 {name=l18 lab=VSS}
-T {20 times MN1: 0.4 to 2.4 uA, below the master current} 540 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l19 lab=PB}
-C {lab_pin.sym} 880 100 0 0 {name=l20 lab=KICK}
-C {lab_pin.sym} 920 100 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 920 130 0 1 {name=l22 lab=VSS}
-T {same kick into the bias diode} 840 180 0 0 0.2 0.2 {}
-
-T {PB kick taken back out of the sensed current} 1140 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MN4 l=2u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l23 lab=CANCEL}
-C {lab_pin.sym} 1180 100 0 0 {name=l24 lab=KICK}
-C {lab_pin.sym} 1220 100 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1220 130 0 1 {name=l26 lab=VSS}
-T {10 % above MN3, so MP3's share of the kick never passes for bias current} 1140 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -130 0 1 {name=l27 lab=STACK}
-C {lab_pin.sym} 1180 -100 0 0 {name=l28 lab=LIMIT}
-C {lab_pin.sym} 1220 -100 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 1220 -70 0 1 {name=l30 lab=CANCEL}
-T {cascode: STACK sits near VDD once released, MN4 sees at most 2.5 V at 3.6 V} 1140 -20 0 0 0.2 0.2 {}
-
-T {release on sensed currents} 1740 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -430 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 1780 -400 0 0 {name=l32 lab=PB}
-C {lab_pin.sym} 1820 -400 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1820 -370 0 1 {name=l34 lab=STACK}
-T {PB unit, carries the bias current plus the PB kick} 1740 -510 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 1 {name=l35 lab=STACK}
-C {lab_pin.sym} 1780 -100 0 0 {name=l36 lab=VG}
-C {lab_pin.sym} 1820 -100 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1820 -70 0 1 {name=l38 lab=SENSE}
-T {one fifth of a mirror unit, about 180 nA at typical; in series with MP3, so both must conduct} 1740 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sense diode: takes the stack current that the release compares with the trickle} 2040 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 70 0 1 {name=l39 lab=SENSE}
-C {lab_pin.sym} 2080 100 0 0 {name=l40 lab=SENSE}
-C {lab_pin.sym} 2120 100 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 2120 130 0 1 {name=l42 lab=VSS}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MN7 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 70 0 1 {name=l43 lab=KICK}
-C {lab_pin.sym} 2380 100 0 0 {name=l44 lab=SENSE}
-C {lab_pin.sym} 2420 100 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 2420 130 0 1 {name=l46 lab=VSS}
-T {3 times MN6: releases once the stack passes a third of MP2's current, and holds KICK within 25 mV of VSS so MN2 and MN3 leak under 0.4 nA at 125 C} 2340 180 0 0 0.2 0.2 {}
+T {MN2 and MN3 sink a limited current from VG and PB until the bias's own current and the mirror current both flow.
+No latch, so it fires again after a brown-out.} -200 -740 0 0 0.3 0.3 {}
+T {pull-up reference} -60 -610 0 0 0.25 0.25 {}
+T {wide diode drops about one threshold,
+so MP2 sees at most 3.2 V at 3.6 V} 130 -470 0 0 0.2 0.2 {}
+T {long and narrow: 25 to 140 nA from
+2.3 to 3.6 V, own well at LIMIT} 130 -280 0 0 0.2 0.2 {}
+T {0.15 pF lifts KICK on a fast supply
+ramp, before MP2's channel has formed;
+bottom plate on VDD} 560 -330 0 0 0.2 0.2 {}
+T {current-limited kick} 540 -610 0 0 0.25 0.25 {}
+T {diode of the kick mirror} 130 -80 0 0 0.2 0.2 {}
+T {20 times MN1: 0.4 to 2.4 uA,
+below the master current} 640 -110 0 0 0.2 0.2 {}
+T {same kick into the bias diode} 940 -110 0 0 0.2 0.2 {}
+T {PB kick taken back out of the sensed current} 1240 -610 0 0 0.25 0.25 {}
+T {PB unit, carries the bias current
+plus the PB kick} 1430 -470 0 0 0.2 0.2 {}
+T {cascode: STACK sits near VDD once
+released, MN4 sees at most 2.5 V
+at 3.6 V} 1430 -230 0 0 0.2 0.2 {}
+T {10 % above MN3, so MP3's share of
+the kick never passes for bias current} 1430 -40 0 0 0.2 0.2 {}
+T {release on sensed currents} 1640 -610 0 0 0.25 0.25 {}
+T {one fifth of a mirror unit, about
+180 nA at typical; in series with
+MP3, so both must conduct} 1830 -290 0 0 0.2 0.2 {}
+T {sense diode: takes the stack current
+that the release compares with
+the trickle} 1830 -80 0 0 0.2 0.2 {}
+T {3 times MN6: releases once the stack passes
+a third of MP2's current, and holds KICK
+within 25 mV of VSS so MN2 and MN3 leak
+under 0.4 nA at 125 C} 2230 -80 0 0 0.2 0.2 {}
+N 1330 -540 1730 -540 {lab=VDD}
+N 2120 120 2130 120 {lab=VSS}
+N 20 -540 20 -470 {lab=VDD}
+N 20 -440 30 -440 {lab=VDD}
+N 30 -540 30 -440 {lab=VDD}
+N -40 -440 -20 -440 {lab=LIMIT}
+N -40 -440 -40 -380 {lab=LIMIT}
+N -40 -380 20 -380 {lab=LIMIT}
+N 20 -320 20 -290 {lab=LIMIT}
+N 20 -260 30 -260 {lab=LIMIT}
+N 30 -320 30 -260 {lab=LIMIT}
+N 20 -320 30 -320 {lab=LIMIT}
+N -80 -260 -20 -260 {lab=VSS}
+N -80 -260 -80 120 {lab=VSS}
+N 440 -540 440 -330 {lab=VDD}
+N 440 -270 440 -140 {lab=KICK}
+N 20 30 20 120 {lab=VSS}
+N 20 0 30 0 {lab=VSS}
+N 30 0 30 120 {lab=VSS}
+N 20 -80 20 -30 {lab=KICK}
+N -40 0 -20 0 {lab=KICK}
+N -40 -80 -40 0 {lab=KICK}
+N -40 -80 20 -80 {lab=KICK}
+N 560 -140 860 -140 {lab=KICK}
+N 620 30 620 120 {lab=VSS}
+N 620 0 630 0 {lab=VSS}
+N 630 0 630 120 {lab=VSS}
+N 560 0 580 0 {lab=KICK}
+N 560 -140 560 0 {lab=KICK}
+N 620 -200 620 -30 {lab=VG}
+N 920 30 920 120 {lab=VSS}
+N 920 0 930 0 {lab=VSS}
+N 930 0 930 120 {lab=VSS}
+N 860 0 880 0 {lab=KICK}
+N 860 -140 860 0 {lab=KICK}
+N 920 -440 920 -30 {lab=PB}
+N 920 -440 1280 -440 {lab=PB}
+N 1320 -540 1320 -470 {lab=VDD}
+N 1320 -440 1330 -440 {lab=VDD}
+N 1330 -540 1330 -440 {lab=VDD}
+N 1320 -200 1330 -200 {lab=VSS}
+N 1330 -200 1330 0 {lab=VSS}
+N 1260 -200 1280 -200 {lab=LIMIT}
+N 1320 30 1320 120 {lab=VSS}
+N 1320 0 1330 0 {lab=VSS}
+N 1330 0 1330 120 {lab=VSS}
+N 1260 0 1280 0 {lab=KICK}
+N 1320 -340 1320 -230 {lab=STACK}
+N 1320 -170 1320 -30 {lab=CANCEL}
+N 1320 -340 1720 -340 {lab=STACK}
+N 1720 -340 1720 -290 {lab=STACK}
+N 1720 -260 1730 -260 {lab=VDD}
+N 1730 -540 1730 -260 {lab=VDD}
+N 1660 -260 1680 -260 {lab=VG}
+N 1720 30 1720 120 {lab=VSS}
+N 1720 0 1730 0 {lab=VSS}
+N 1730 0 1730 120 {lab=VSS}
+N 1720 -80 1720 -30 {lab=SENSE}
+N 1660 0 1680 0 {lab=SENSE}
+N 1660 -80 1660 0 {lab=SENSE}
+N 1660 -80 1720 -80 {lab=SENSE}
+N 2120 30 2120 120 {lab=VSS}
+N 2120 0 2130 0 {lab=VSS}
+N 2130 0 2130 120 {lab=VSS}
+N 1720 -120 2060 -120 {lab=SENSE}
+N 2060 -120 2060 0 {lab=SENSE}
+N 2060 0 2080 0 {lab=SENSE}
+N 2120 -60 2120 -30 {lab=KICK}
+N -200 -540 20 -540 {lab=VDD}
+N 20 -540 30 -540 {lab=VDD}
+N 20 -410 20 -380 {lab=LIMIT}
+N 20 -380 20 -320 {lab=LIMIT}
+N -200 120 -80 120 {lab=VSS}
+N 30 -540 440 -540 {lab=VDD}
+N 20 -140 440 -140 {lab=KICK}
+N -80 120 20 120 {lab=VSS}
+N 20 120 30 120 {lab=VSS}
+N 20 -140 20 -80 {lab=KICK}
+N 30 120 620 120 {lab=VSS}
+N 620 120 630 120 {lab=VSS}
+N 440 -140 560 -140 {lab=KICK}
+N 630 120 920 120 {lab=VSS}
+N 920 120 930 120 {lab=VSS}
+N 920 -480 920 -440 {lab=PB}
+N 440 -540 1320 -540 {lab=VDD}
+N 1320 -540 1330 -540 {lab=VDD}
+N 930 120 1320 120 {lab=VSS}
+N 1320 120 1330 120 {lab=VSS}
+N 1320 -410 1320 -340 {lab=STACK}
+N 1330 120 1720 120 {lab=VSS}
+N 1720 120 1730 120 {lab=VSS}
+N 1720 -120 1720 -80 {lab=SENSE}
+N 1730 120 2120 120 {lab=VSS}
+N 1720 -230 1720 -120 {lab=SENSE}
+N 20 -230 20 -140 {lab=KICK}
+C {iopin.sym} -200 -540 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -200 120 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 620 -200 0 0 {name=p3 lab=VG}
+C {iopin.sym} 920 -480 0 0 {name=p4 lab=PB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2 l=200u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 20 -350 0 1 {name=l1 lab=LIMIT}
+C {sg13g2_pr/cap_cmim.sym} 440 -300 2 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 200 -140 0 0 {name=l2 lab=KICK}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -200 0 0 {name=l3 lab=LIMIT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN4 l=2u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 0 0 0 {name=l4 lab=KICK}
+C {lab_wire.sym} 1320 -290 0 1 {name=l5 lab=STACK}
+C {lab_wire.sym} 1320 -100 0 1 {name=l6 lab=CANCEL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -260 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -260 0 0 {name=l7 lab=VG}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1720 -170 0 1 {name=l8 lab=SENSE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MN7 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -60 0 1 {name=l9 lab=KICK}

@@ -24,7 +24,7 @@ Cells
      - ``cells/ninvref_mirror.sch`` (same generator)
      - VDD VG VA VB VTOP
    * - ninvref_amp
-     - ``cells/ninvref_amp.sch`` (same generator)
+     - ``cells/ninvref_amp.sch``
      - VDD VSS TAIL OUTA OUTB VG PB
    * - ninvref_bias
      - ``cells/ninvref_bias.sch``
@@ -33,10 +33,10 @@ Cells
      - ``cells/ninvref_startup.sch``
      - VDD VSS VG PB
    * - ninvref_shift
-     - ``cells/ninvref_shift.sch`` (typed out by ``tools/make_trim_cells.py``)
+     - ``cells/ninvref_shift.sch``
      - VDD VDDD VSS IN OUT OUTB
    * - ninvref_mux2
-     - ``cells/ninvref_mux2.sch`` (same generator)
+     - ``cells/ninvref_mux2.sch``
      - VDD VSS A B S SB Y
    * - ninvref_trim
      - ``spice/ninvref_trim.spice`` (written by ``tools/make_trim_tree.py``)
@@ -44,6 +44,14 @@ Cells
    * - ninvref
      - ``spice/ninvref.spice``
      - VDD VSS VDDD TRIM0 ... TRIM4 VREF
+
+The core and the mirror are regular arrays, so a script types them out with a
+label on every pin. The other five leaf cells are drawn in xschem with wires,
+supplies at the top and ground at the bottom, and the reason for each size in a
+note beside its device. Their rppd instances carry the kit's resistance formula
+as an ``expr()`` value, because the xschem on this machine shows the kit's
+``expr_eng()`` default as raw text. That value only feeds the R= label and is
+not part of the SPICE netlist.
 
 Each matched unit is its own instance, because copies made with m or Nx share
 one mismatch draw. The kit's sg13_hv subcircuits compute junction areas and

@@ -18,14 +18,10 @@ def read(path):
         return handle.read()
 
 
-@pytest.mark.parametrize("tool, cells", [
-    ("make_core_cells.py", ["ninvref_core", "ninvref_mirror", "ninvref_amp"]),
-    ("make_trim_cells.py", ["ninvref_shift", "ninvref_mux2"]),
-])
-def test_schematics(tmp_path, tool, cells):
+def test_schematics(tmp_path):
     (tmp_path / "cells").mkdir()
-    run(os.path.join(ROOT, "tools", tool), str(tmp_path))
-    for cell in cells:
+    run(os.path.join(ROOT, "tools", "make_core_cells.py"), str(tmp_path))
+    for cell in ("ninvref_core", "ninvref_mirror"):
         assert read(tmp_path / "cells" / f"{cell}.sch") == read(os.path.join(ROOT, "cells", f"{cell}.sch")), cell
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out cells/ninvref_core.sch, ninvref_mirror.sch and ninvref_amp.sch from a size table.
+"""Type out cells/ninvref_core.sch and ninvref_mirror.sch from a size table.
 
 Usage: make_core_cells.py PROJECT_ROOT [key=value ...]
 Every device is placed on its own grid slot with a lab_pin on each terminal.
@@ -25,19 +25,6 @@ SIZES = {
     "mir_l": "5u",
     "mir_branch_units": 5,
     "mir_master_units": 4,
-    # amp
-    "load_strings": 4,
-    "load_w": "10u",
-    "load_l": "10u",
-    "cs_units": 1,
-    "cs_w": "40u",
-    "cs_l": "2u",
-    "cc_units": 2,
-    "cc_w": "63u",
-    "cc_l": "63u",
-    "rz_units": 3,
-    "rs_units": 3,
-    "rz_l": "80u",
 }
 NOTE = "typed out by tools/make_core_cells.py from its size table"
 
@@ -151,69 +138,12 @@ def mirror(s):
     return sheet.text()
 
 
-def rppd_string(sheet, grid, name, inner, top, bottom, count, length, note):
-    """count rppd units in series from top down to bottom, the note on the first."""
-    for k in range(count):
-        upper = top if k == 0 else f"{inner}_{k}"
-        lower = bottom if k == count - 1 else f"{inner}_{k + 1}"
-        x, y = grid.next()
-        sheet.device("rppd", f"{name}_{k + 1}", x, y, {"P": upper, "M": lower}, {"l": length},
-                     note=note if k == 0 else None)
-
-
-def amp(s):
-    sheet = Sheet(NOTE, -600, -500)
-    for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "TAIL"), ("iopin", "OUTA"),
-                                         ("iopin", "OUTB"), ("opin", "VG"), ("ipin", "PB")]):
-        sheet.pin(kind, net, -600, -400 + 30 * index)
-    grid = Grid(4)
-
-    # tail, two bias units
-    for k in range(2):
-        x, y = grid.next()
-        sheet.device("pmos", f"MT_{k + 1}", x, y, {"S": "VDD", "G": "PB", "D": "TAIL", "B": "VDD"},
-                     {"w": "4u", "l": "4u"}, note="tail: two bias units, 4 uA" if k == 0 else None)
-    grid.new_row()
-
-    # NMOS load, diode on OUTA; strings of two l=10u devices keep every device in the model's range
-    load = {"w": s["load_w"], "l": s["load_l"]}
-    for k in range(s["load_strings"]):
-        for side in ("A", "B"):
-            middle = f"NL{side}_{k + 1}"
-            x, y = grid.next()
-            sheet.device("nmos", f"ML{side}_{2 * k + 1}", x, y,
-                         {"D": f"OUT{side}", "G": "OUTA", "S": middle, "B": "VSS"}, load,
-                         note="load: 4 strings of 2, W/L 2 and 800 um2 a side for offset" if k == 0 and side == "A" else None)
-            x, y = grid.next()
-            sheet.device("nmos", f"ML{side}_{2 * k + 2}", x, y,
-                         {"D": middle, "G": "OUTA", "S": "VSS", "B": "VSS"}, load)
-    grid.new_row()
-
-    # second stage sinks the mirror master current
-    for k in range(s["cs_units"]):
-        x, y = grid.next()
-        sheet.device("nmos", f"MS_{k + 1}", x, y, {"D": "VG", "G": "OUTB", "S": "NMS", "B": "VSS"},
-                     {"w": s["cs_w"], "l": s["cs_l"]}, note="second stage: W/L 20, about 4 uA in weak inversion" if k == 0 else None)
-    rppd_string(sheet, grid, "RS", "NRS", "NMS", "VSS", s["rs_units"], s["rz_l"],
-                "source resistor: 31 kOhm, so a drift of OUTB while VDD is low returns as a small current error")
-    grid.new_row()
-
-    # compensation: RC from OUTB to ground, so a VDD edge never couples into the second stage
-    for k in range(s["cc_units"]):
-        x, y = grid.next()
-        sheet.device("cmim", f"CC_{k + 1}", x, y, {"c0": "NCC", "c1": "VSS"}, {"w": s["cc_w"], "l": s["cc_l"]},
-                     note="two 63 um cmim, 12 pF in all, each under the kit's largest MIM (75 um square); bottom plate grounded" if k == 0 else None)
-    rppd_string(sheet, grid, "RZ", "NRZ", "NCC", "OUTB", s["rz_units"], s["rz_l"],
-                "zero resistor: 31 kOhm, a zero near 0.4 MHz above the 0.12 to 0.15 MHz crossover")
-    return sheet.text()
-
-
 def main():
     root = sys.argv[1]
     for item in sys.argv[2:]:
         key, value = item.split("=", 1)
         SIZES[key] = type(SIZES[key])(value) if not isinstance(SIZES[key], str) else value
-    for name, build in (("ninvref_core", core), ("ninvref_mirror", mirror), ("ninvref_amp", amp)):
+    for name, build in (("ninvref_core", core), ("ninvref_mirror", mirror)):
         with open(f"{root}/cells/{name}.sch", "w") as handle:
             handle.write(build(SIZES))
 

@@ -2,30 +2,24 @@
 
 # terminal offsets, unrotated
 TERMS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "npn": {"C": (20, -30), "B": (-20, 0), "S": (20, 0), "E": (20, 30)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
-    "cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
 SYMBOL = {
-    "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
     "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
     "npn": "sg13g2_pr/npn13G2.sym",
     "rppd": "sg13g2_pr/rppd.sym",
-    "cmim": "sg13g2_pr/cap_cmim.sym",
 }
 
 
 def attributes(kind, name, size):
-    if kind in ("nmos", "pmos"):
-        return f"name={name} l={size['l']} w={size['w']} ng={size.get('ng', 1)} m=1 model=sg13_hv_{kind} spiceprefix=X"
+    if kind == "pmos":
+        return f"name={name} l={size['l']} w={size['w']} ng={size.get('ng', 1)} m=1 model=sg13_hv_pmos spiceprefix=X"
     if kind == "npn":
         return f"name={name} model=npn13G2 spiceprefix=X Nx=1"
     if kind == "rppd":
         return f"name={name} w=2e-6 l={size['l']} model=rppd body=VSS spiceprefix=X b=0 m=1"
-    if kind == "cmim":
-        return f"name={name} model=cap_cmim w={size['w']} l={size['l']} m=1 spiceprefix=X"
     raise ValueError(kind)
 
 

@@ -142,6 +142,6 @@ run took 18 minutes for `make check` (1060 s on 8 cores).
 | benches | one ngspice deck a bench, and the script that turns their records into figures |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, run outside CI |
-| tools | generators of the cells, the mux tree and the symbols, the layout rule script and the layout picture |
+| tools | generators of the core and mirror schematics, the mux tree and the symbols, the layout rule script and the layout picture |
 | tests | measurement and rule tests, their cases and the planted faults |
 | doc | design, design review, design failures, crossings, 100 mismatch samples, the core's picture |
