@@ -91,3 +91,18 @@ crossings: netlists layout
 .PHONY: mismatch100
 mismatch100: netlists layout
 	signoff sim signoff/ninvref.toml trim tc --samples 100 --seed 4242 --out build/mismatch100 -j 4
+
+# trim register: its netlist on the kit's cells for benches/trimreg_power.sp, and the
+# stock OpenROAD flow into build/flow (the flow bench runs its own copy)
+BENCHES_TT += logic flow trimreg_power
+
+netlists: build/netlists/ninvref_trimreg.spice
+
+build/netlists/ninvref_trimreg.spice: rtl/ninvref_trimreg.sv tools/synth_trimreg.py
+	@mkdir -p $(@D)
+	python3 tools/synth_trimreg.py spice $@
+
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+	python3 flow/read_reports.py build/flow

@@ -373,3 +373,116 @@ cuts the NQ2 tracks one column short, which LVS catches.
 built GDS (``make check-rules``): LU.b, every part of an N+ area outside an
 n-well within 20 um of a contacted substrate tie, and the wide-line spacing of
 Metal1 to Metal5 and TopMetal2.
+
+Trim register
+-------------
+
+ninvref_trimreg (``rtl/ninvref_trimreg.sv``) is a soft block in the core
+domain, placed beside the macro, that drives its TRIM pins. It holds five
+flip-flops with an asynchronous reset, each behind a 2:1 mux that LOAD
+selects, so all five pins change on the same clock edge. Reset clears it to
+code 0, so VREF first comes up at TAP16 and moves to the trimmed tap when the
+code from the fuses is loaded. Yosys maps it onto five sg13g2_dfrbpq_1 and
+five sg13g2_mux2_1 (336 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - CLK
+     - input
+     - core clock, rising edge
+   * - RST_N
+     - input
+     - asynchronous reset, active low, clears TRIM to code 0
+   * - LOAD
+     - input
+     - while high, TRIM takes CODE on a rising edge of CLK
+   * - CODE[4:0]
+     - input
+     - the code to load, two's complement
+   * - TRIM[4:0]
+     - output
+     - to TRIM0 ... TRIM4 of the macro
+
+The logic bench (``benches/logic/run.py``) simulates the RTL and the
+gate-level netlist in Icarus, the latter with the kit's cell models less their
+specify blocks, which Icarus can't read. The self-checking testbench drives
+the register and the real-number model at 27 C and 3.3 V. It loads every code
+upwards from -16 and downwards from +15, then every code twice in a shuffled
+order with a fixed seed. At each load TRIM must keep its old value until the
+loading edge and take the whole code on it, and the settled VREF must move
+with the code by 3 to 8 mV a code. A new CODE without LOAD must change
+nothing, and reset must clear TRIM at once. The reset test drives X on every
+input, asserts reset and counts the TRIM bits still unknown, in reset, with
+the clock running, and after release with LOAD low.
+
+The flow bench runs the stock OpenROAD flow (``flow/run.sh`` with
+``flow/config.mk``) at 50 MHz, with port delays of a fifth of the period, a
+5 % derate and the slow and fast corners, and ``flow/read_reports.py`` reads
+each corner's setup and hold slack from the final extracted timing. Its
+violations are those of the detailed router after its last iteration, of the
+closing antenna check and of the kit's minimal DRC deck on the final GDS. The
+deck's density rules are left out of that count, because a soft block this
+small can't meet a global density and the chip's fill does. They are printed
+as density_violations (15 markers, every one a density rule).
+
+The trimreg_power bench puts the synthesised netlist, as the kit's
+transistor-level cells on VDDD, in front of the whole circuit. VDD and VDDD
+ramp from 0 V in 10 us with the register in reset, and a 1 MHz clock whose
+generator follows VDDD reaches CLK through a kit buffer. Reset is released at
+20 us and code -1 is loaded on the edge at 80.5 us. settle_code0_us is
+measured as in the startup bench, from VDD crossing 2.3 V to within 1 % of the
+DC solution at code 0. settle_load_us runs from the loading edge until VREF
+stays within 0.1 % of TAP15. Note that a 1 % band (10 mV) would hold from the
+first instant, because the step is only 5.7 mV.
+
+.. list-table:: Trim register results (the flow times its own slow and fast corners)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - logic.failures (RTL and gates)
+     - 0
+     - 0
+     -
+     -
+   * - logic.unknown_outputs (RTL and gates)
+     - 0
+     - 0
+     -
+     -
+   * - flow.setup_slack_ns
+     - at least 0
+     -
+     - 15.04
+     - 15.49
+   * - flow.hold_slack_ns
+     - at least 0
+     -
+     - 0.84
+     - 0.23
+   * - flow.violations
+     - 0
+     - 0
+     -
+     -
+   * - trimreg_power.settle_code0_us
+     - at most 50
+     - 5.73
+     - 8.06
+     - 3.25
+   * - trimreg_power.settle_load_us
+     - at most 10
+     - 1.33
+     - 1.39
+     - 1.51
+
+The planted fault resets the register to 16, the number of the middle tap,
+which in two's complement is code -16. The logic bench fails six checks on it,
+three in each view.

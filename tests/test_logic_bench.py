@@ -1,0 +1,44 @@
+"""Known answers for the logic bench's reading of its simulations."""
+import importlib.util
+import os
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+SPEC = importlib.util.spec_from_file_location("logic_run", os.path.join(HERE, "..", "benches", "logic", "run.py"))
+logic_run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_run)
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_bench_counts():
+    assert logic_run.bench_figures(case("logic_bench_pass.log")) == {"checks": 654, "failures": 0}
+    assert logic_run.bench_figures(case("logic_bench_fail.log"))["failures"] == 3
+
+
+@pytest.mark.parametrize("name", ["logic_bench_short.log", "logic_bench_stopped.log", "logic_bench_twice.log",
+                                  "logic_reset_pass.log"])
+def test_bench_output_that_proves_nothing_fails(name):
+    with pytest.raises(logic_run.BenchError):
+        logic_run.bench_figures(case(name))
+
+
+def test_reset_counts():
+    assert logic_run.reset_figures(case("logic_reset_pass.log"))["unknown_outputs"] == 0
+    assert logic_run.reset_figures(case("logic_reset_unknown.log"))["unknown_outputs"] == 5
+
+
+@pytest.mark.parametrize("name", ["logic_reset_garbled.log", "logic_bench_pass.log", "logic_bench_stopped.log"])
+def test_reset_output_that_proves_nothing_fails(name):
+    with pytest.raises(logic_run.BenchError):
+        logic_run.reset_figures(case(name))
+
+
+def test_missing_model_fails(tmp_path, capsys):
+    assert logic_run.main(["run.py", "--model", str(tmp_path / "none.sv"), str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
