@@ -91,3 +91,12 @@ crossings: netlists layout
 .PHONY: mismatch100
 mismatch100: netlists layout
 	signoff sim signoff/ninvref.toml trim tc --samples 100 --seed 4242 --out build/mismatch100 -j 4
+
+# the model over every code, temperature and supply at tt, slow and fast, with the
+# parameters that the model bench fits at each corner in the same run; run by hand,
+# never in CI, and recorded in doc/sweeps.rst
+.PHONY: sweeps
+sweeps: netlists layout
+	rm -rf build/sweeps
+	signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
+	python3 benches/model/sweeps.py build/sweeps/signoff build/sweeps tt slow fast

@@ -282,6 +282,12 @@ answers in ``tests/cases/``, held equal to the benches' lines by
      - eight transients from 0 V: settle at {vdd}, dip to 0.8 or 1.5 V for
        40 us, return in 100 ns or 1 us, codes -16 and +15
      - peak_pct (worst peak above the settled VREF), recover_us, max_vce_v
+   * - model (command, ``benches/model/run.py``)
+     - block runs of the loop, a shifter and two start-up ramps fit the
+       real-number model, which then runs in Icarus at every code at 27 C and
+       3.3 V and from -40 to 125 C at codes -16, 0 and +15 at 2.3, 3.3 and
+       3.6 V, where the whole circuit runs too (doc/model.rst)
+     - error_mv and every fitted parameter
    * - core_ptat (core alone, ``signoff/ninvref_core.toml``)
      - dc sweep of equal currents forced into VA, VB and VTOP
      - ptat_ua, the current at which VA equals VB

@@ -113,16 +113,18 @@ make check    # tests, our own layout rules, the start-up case, then signoff run
 `make CORNER=slow` runs the benches at another corner, and
 `make sim BENCH=loop CORNER=fast` runs one bench. `make layout` draws the core
 into build/layout, `make check-rules` measures LU.b and the wide-line spacing
-on it, and `make layout-png` redraws its picture. `make crossings` and
-`make mismatch100` run the long sweeps that stay out of CI.
+on it, and `make layout-png` redraws its picture. `make crossings`,
+`make mismatch100` and `make sweeps` (the model over every code, temperature
+and supply, doc/sweeps.rst) run the long sweeps that stay out of CI.
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 xschem, ngspice with the kit's OSDI models, Magic, a Python with KLayout's
-module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Python 3 with pytest,
-and `signoff`, the team's sign-off command. `signoff run signoff/ninvref.toml`
-judges every row of the specification at every corner it names, the planted
+module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Python 3 with pytest
+and numpy, Icarus Verilog and Verilator for the model, and `signoff`, the
+team's sign-off command. `signoff run signoff/ninvref.toml` judges every
+row of the specification at every corner it names, the planted
 faults and the locked limits, and `signoff run signoff/ninvref_core.toml`
 judges the drawn core's DRC, LVS, extraction, its own row and the planted
 layout fault. Its last line gives the verdict, and only
@@ -139,9 +141,10 @@ run took 18 minutes for `make check` (1060 s on 8 cores).
 | cells | xschem schematics and symbols of the seven leaf cells |
 | layout | the Magic script that draws ninvref_core |
 | spice | the trim path and the top level, as SPICE |
+| model | the real-number model of ninvref (doc/model.rst) |
 | benches | one ngspice deck a bench, and the script that turns their records into figures |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, run outside CI |
 | tools | generators of the cells, the mux tree and the symbols, the layout rule script and the layout picture |
 | tests | measurement and rule tests, their cases and the planted faults |
-| doc | design, design review, design failures, crossings, 100 mismatch samples, the core's picture |
+| doc | design, design review, design failures, crossings, 100 mismatch samples, the model and its sweeps, the core's picture |
