@@ -113,3 +113,12 @@ build/netlists/ninvref_trimreg.spice: rtl/ninvref_trimreg.sv tools/synth_trimreg
 flow:
 	flow/run.sh build/flow
 	python3 flow/read_reports.py build/flow
+
+# the model over every code, temperature and supply at tt, slow and fast, with the
+# parameters that the model bench fits at each corner in the same run; run by hand,
+# never in CI, and recorded in doc/sweeps.rst
+.PHONY: sweeps
+sweeps: netlists layout
+	rm -rf build/sweeps
+	signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
+	python3 benches/model/sweeps.py build/sweeps/signoff build/sweeps tt slow fast
