@@ -81,8 +81,6 @@ let ti = i(vinject)/i(vsense)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-set wr_singlescale
-wrdata loop_gain.txt tdb tph
 
 * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
 if abs(tph[0]) > 10
@@ -102,6 +100,8 @@ let pm_deg = 180 + phase_deg
 let loop_gain_db = tdb[0]
 echo "pm_deg = $&pm_deg"
 echo "loop_gain_db = $&loop_gain_db"
+set wr_singlescale
+wrdata loop_gain.txt tdb tph
 
 * the known loop by the same formula; its margin is 51.90 degrees
 let ktv = -ac1.v(KA)/ac1.v(KJ)

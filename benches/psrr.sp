@@ -24,9 +24,9 @@ end
 
 ac dec 20 1 10meg
 let rejection_db = -db(v(VREF)/v(VDD))
-set wr_singlescale
-wrdata psrr_curve.txt rejection_db
 meas ac psrr_10k_db find rejection_db at=10k
 meas ac psrr_dc_db find rejection_db at=1
+set wr_singlescale
+wrdata psrr_curve.txt rejection_db
 .endc
 .end
