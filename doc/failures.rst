@@ -268,3 +268,74 @@ default junction shunt, carried all eight and twenty more start-up samples at
 slow and both supply ends, and every tc sample at slow and fast still solves
 (startup and tc benches). It now stands in the [spice] options of both
 configurations.
+
+Model start-up threshold off the plan's 2.3 V
+---------------------------------------------
+
+The model first held VREF at 0 until VDD passed 2.3 V, as the plan says. The
+fit of the 10 us ramp at tt then needed a negative delay, because VREF is
+already at a quarter of its value when VDD passes 2.3 V, and once running
+the reference stays within 1 % down to 1.3 V. The model bench now fits the
+threshold and the delay from two ramps of 1 us and 10 us (1.55 V and 2.19 us
+at tt).
+
+Supply term without temperature
+-------------------------------
+
+A supply term that ignored temperature left the model 0.40 mV off the
+circuit at 125 C and 2.3 V, and gave a flat 0.17 mV line figure where the
+circuit reads 0.10 mV at -40 C and 0.32 mV at 125 C. The block is now swept at
+all three supplies, and a temperature slope of the supply term (LINE_TC)
+brought the largest error to 0.32 mV.
+
+Model bench stopping on a code step
+-----------------------------------
+
+The 3 mV jump rule of the temperature sweeps, applied to the 32 code points,
+stopped the model bench at the first 5.7 mV step. A crossed mux would then
+have stopped the bench instead of moving error_mv. The code points are held
+only to the conducting band, and the jump rule stays on the sweeps.
+
+Unknown trim bits read as a code
+--------------------------------
+
+Icarus read an X or Z TRIM bit of the model as a plausible code (a Z bit
+gave 0.943 V), so a check of VREF could pass on an unknown code. The model
+now gives NaN until every pin is known.
+
+Power grid with no room on a small register
+-------------------------------------------
+
+With a 45 um core the stock flow stopped at the power grid (PDN-0185),
+because the platform's TopMetal1 straps (75.6 um pitch, 13.6 um offset)
+found no room. The register's core is now 60 by 60 um in a 95 um die.
+
+Gate-level register all unknown in Icarus 12
+--------------------------------------------
+
+The kit's flip-flop models clock their UDP from the delayed signals of
+$setuphold. Icarus 12 leaves those undriven, so the reset test read 15 unknown
+bits on the gate-level netlist. Icarus 13 drives them as copies of the
+inputs, so the logic bench checks the version and fails on an older one.
+
+No per-corner slack command in this OpenROAD
+--------------------------------------------
+
+The timer here has scenes, not corners, so the flow's final report stopped
+at sta::worst_slack_corner. flow/corner_slack.tcl writes report_checks
+-scenes CORNER -format slack_only for each corner and each check.
+
+A code load inside the 1 % band
+-------------------------------
+
+A code step of 4.4 to 7.7 mV lies inside the 10.4 mV of a 1 % band, so
+settling after a load to 1 % read about zero. settle_load_us is taken to
+0.1 % of TAP15's DC value, as the trim block bench does for code steps.
+
+Load window too short for the start-up figure
+---------------------------------------------
+
+The first trimreg_power run loaded the code at 60.5 us, which left no room to
+report a start-up figure above about 33 us against the 50 us limit. The load
+is now at 80.5 us and the run ends at 112 us, so both windows cover their
+limits with 20 us to spare.

@@ -104,7 +104,7 @@ def block_fit(folder):
     """Parameters from the block deck: Q3, the drop over R3, the tap ratios and the supply term."""
     simulate(folder, "block.sp")
     table(folder, "block_corner.txt", 5, 1)
-    # op records lead with a scale column, the sweeps with the temperature
+    # op records start with a scale column, the sweeps with the temperature
     starts = [row[4] for row in table(folder, "block_start.txt", 5, len(SUPPLIES))]
     hot = sweep(folder, "block_hot.txt", 5, starts, HOT, 4)
     cold = sweep(folder, "block_cold.txt", 5, starts, COLD, 4)

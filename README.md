@@ -122,8 +122,10 @@ and supply, doc/sweeps.rst) run the long sweeps that stay out of CI.
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 xschem, ngspice with the kit's OSDI models, Magic, a Python with KLayout's
 module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Python 3 with pytest
-and numpy, Icarus Verilog and Verilator for the model, and `signoff`, the
-team's sign-off command. `signoff run signoff/ninvref.toml` judges every
+and numpy, Icarus Verilog 13 and Verilator for the model and the trim
+register, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (default
+`/opt/orfs/flow`) and KLayout for the register's flow, and `signoff`, the
+team's sign-off command. `make plots` also needs matplotlib. `signoff run signoff/ninvref.toml` judges every
 row of the specification at every corner it names, the planted
 faults and the locked limits, and `signoff run signoff/ninvref_core.toml`
 judges the drawn core's DRC, LVS, extraction, its own row and the planted
@@ -142,9 +144,11 @@ run took 18 minutes for `make check` (1060 s on 8 cores).
 | layout | the Magic script that draws ninvref_core |
 | spice | the trim path and the top level, as SPICE |
 | model | the real-number model of ninvref (doc/model.rst) |
+| rtl | the trim register ninvref_trimreg |
+| flow | the register's run through the stock OpenROAD flow and the reader of its reports |
 | benches | one ngspice deck a bench, and the script that turns their records into figures |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, run outside CI |
-| tools | generators of the core and mirror schematics, the mux tree and the symbols, the layout rule script and the layout picture |
+| tools | generators of the core and mirror schematics, the mux tree, the symbols and the register's netlist, the layout rule script, and the pictures and tables of the datasheet |
 | tests | measurement and rule tests, their cases and the planted faults |
-| doc | design, design review, design failures, crossings, 100 mismatch samples, the model and its sweeps, the core's picture |
+| doc | datasheet and its plots, design, design review, design failures, crossings, 100 mismatch samples, the model and its sweeps, the core's picture |
