@@ -197,47 +197,47 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MT_1 l=4u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MT_2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -180 0 0 {name=MLA_1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=MLA_2 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 520 -120 0 0 {name=l1 lab=NLA_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -180 0 0 {name=MLA_3 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -60 0 0 {name=MLA_4 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 720 -120 0 0 {name=l2 lab=NLA_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -180 0 0 {name=MLA_5 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -60 0 0 {name=MLA_6 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 920 -120 0 0 {name=l3 lab=NLA_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=MLA_7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MLA_8 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1120 -120 0 0 {name=l4 lab=NLA_4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -180 0 0 {name=MLB_1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=MLB_2 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1420 -120 0 0 {name=l5 lab=NLB_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -180 0 0 {name=MLA_3 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -60 0 0 {name=MLA_4 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -180 0 0 {name=MLB_3 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 0 0 {name=MLB_4 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1620 -120 0 0 {name=l6 lab=NLB_2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -180 0 0 {name=MLA_5 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -60 0 0 {name=MLA_6 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -180 0 0 {name=MLB_5 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -60 0 0 {name=MLB_6 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1820 -120 0 0 {name=l7 lab=NLB_3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=MLA_7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MLA_8 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -180 0 0 {name=MLB_7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -60 0 0 {name=MLB_8 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 2020 -120 0 0 {name=l8 lab=NLB_4}
-C {lab_wire.sym} 1260 -280 0 0 {name=l9 lab=OUTA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -200 0 0 {name=MS_1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 2340 -140 0 0 {name=l10 lab=NMS}
 C {sg13g2_pr/rppd.sym} 2260 -90 0 0 {name=RS_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 2260 10 0 0 {name=RS_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_wire.sym} 2260 -40 0 0 {name=l11 lab=NRS_1}
 C {sg13g2_pr/rppd.sym} 2260 110 0 0 {name=RS_3 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_wire.sym} 2260 60 0 0 {name=l12 lab=NRS_2}
-C {sg13g2_pr/rppd.sym} 2700 -260 2 1 {name=RZ_3 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
+C {sg13g2_pr/cap_cmim.sym} 2700 80 0 1 {name=CC_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3140 80 0 1 {name=CC_2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2700 -60 2 1 {name=RZ_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 2700 -160 2 1 {name=RZ_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_wire.sym} 2700 -210 0 0 {name=l13 lab=NRZ_2}
-C {sg13g2_pr/rppd.sym} 2700 -60 2 1 {name=RZ_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 2700 -260 2 1 {name=RZ_3 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_wire.sym} 520 -120 0 0 {name=l1 lab=NLA_1}
+C {lab_wire.sym} 720 -120 0 0 {name=l2 lab=NLA_2}
+C {lab_wire.sym} 920 -120 0 0 {name=l3 lab=NLA_3}
+C {lab_wire.sym} 1120 -120 0 0 {name=l4 lab=NLA_4}
+C {lab_wire.sym} 1420 -120 0 0 {name=l5 lab=NLB_1}
+C {lab_wire.sym} 1620 -120 0 0 {name=l6 lab=NLB_2}
+C {lab_wire.sym} 1820 -120 0 0 {name=l7 lab=NLB_3}
+C {lab_wire.sym} 2020 -120 0 0 {name=l8 lab=NLB_4}
+C {lab_wire.sym} 1260 -280 0 0 {name=l9 lab=OUTA}
+C {lab_wire.sym} 2340 -140 0 0 {name=l10 lab=NMS}
+C {lab_wire.sym} 2260 -40 0 0 {name=l11 lab=NRS_1}
+C {lab_wire.sym} 2260 60 0 0 {name=l12 lab=NRS_2}
+C {lab_wire.sym} 2700 -210 0 0 {name=l13 lab=NRZ_2}
 C {lab_wire.sym} 2700 -110 0 0 {name=l14 lab=NRZ_1}
-C {sg13g2_pr/cap_cmim.sym} 2700 80 0 1 {name=CC_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3140 80 0 1 {name=CC_2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_wire.sym} 2700 0 0 0 {name=l15 lab=NCC}

@@ -131,10 +131,9 @@ N 220 -340 220 -200 {lab=PB}
 C {iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 560 0 1 {name=p2 lab=VSS}
 C {opin.sym} 1760 -200 0 0 {name=p3 lab=PB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MP1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 1 {name=MN0 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} -20 -250 3 0 {name=l1 lab=NGATE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MN1 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MN2 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MN3 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -143,16 +142,17 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=MN5 l=8u w=5u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MN6 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MN7 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -100 0 0 {name=MN8 l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 1300 -160 0 0 {name=l2 lab=NGATE}
-C {lab_wire.sym} 1100 -40 0 0 {name=l3 lab=DEGEN}
 C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=R1 w=2e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 120 220 0 0 {name=R2 w=2e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_wire.sym} 120 160 0 0 {name=l4 lab=DEGEN1}
 C {sg13g2_pr/rppd.sym} 120 340 0 0 {name=R3 w=2e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_wire.sym} 120 280 0 0 {name=l5 lab=DEGEN2}
 C {sg13g2_pr/rppd.sym} 120 460 0 0 {name=R4 w=2e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_wire.sym} -20 -250 3 0 {name=l1 lab=NGATE}
+C {lab_wire.sym} 1300 -160 0 0 {name=l2 lab=NGATE}
+C {lab_wire.sym} 1100 -40 0 0 {name=l3 lab=DEGEN}
+C {lab_wire.sym} 120 160 0 0 {name=l4 lab=DEGEN1}
+C {lab_wire.sym} 120 280 0 0 {name=l5 lab=DEGEN2}
 C {lab_wire.sym} 120 400 0 0 {name=l6 lab=DEGEN3}

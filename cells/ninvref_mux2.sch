@@ -50,11 +50,11 @@ C {ipin.sym} -100 20 0 0 {name=p6 lab=SB}
 C {opin.sym} 640 0 0 0 {name=p7 lab=Y}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -120 0 1 {name=MNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -120 0 0 {name=MPA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 120 0 1 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -120 0 1 {name=l1 lab=SB}
 C {lab_pin.sym} 360 -120 0 0 {name=l2 lab=S}
 C {lab_pin.sym} 170 -70 0 0 {name=l3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 120 0 1 {name=MNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 120 0 1 {name=l4 lab=S}
 C {lab_pin.sym} 360 120 0 0 {name=l5 lab=SB}
 C {lab_pin.sym} 430 70 0 1 {name=l6 lab=VDD}

@@ -144,23 +144,23 @@ C {opin.sym} 1760 -160 0 0 {name=p5 lab=OUT}
 C {opin.sym} 2140 -100 0 0 {name=p6 lab=OUTB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -540 0 0 {name=MPI l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 200 -100 0 0 {name=l1 lab=INB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -540 0 0 {name=MP2 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 40 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -540 0 0 {name=MP1 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 40 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 420 -200 3 0 {name=l2 lab=LATCH}
-C {lab_wire.sym} 820 -200 3 0 {name=l3 lab=LATCHB}
-C {lab_pin.sym} 760 40 0 0 {name=l4 lab=IN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -540 0 0 {name=MPW1 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1220 -480 0 0 {name=l5 lab=PULL1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MPW2 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1220 -360 0 0 {name=l6 lab=PULL2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MPW3 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1220 -240 0 0 {name=l7 lab=PULL3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=MPW4 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -580 0 0 {name=l8 lab=VDDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -540 0 0 {name=MP2 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 40 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -540 0 0 {name=MPO1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 40 0 0 {name=MNO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -540 0 0 {name=MPO2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 40 0 0 {name=MNO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -540 0 0 {name=MPW1 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MPW2 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MPW3 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=MPW4 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 200 -100 0 0 {name=l1 lab=INB}
+C {lab_wire.sym} 420 -200 3 0 {name=l2 lab=LATCH}
+C {lab_wire.sym} 820 -200 3 0 {name=l3 lab=LATCHB}
+C {lab_pin.sym} 760 40 0 0 {name=l4 lab=IN}
+C {lab_wire.sym} 1220 -480 0 0 {name=l5 lab=PULL1}
+C {lab_wire.sym} 1220 -360 0 0 {name=l6 lab=PULL2}
+C {lab_wire.sym} 1220 -240 0 0 {name=l7 lab=PULL3}
+C {lab_pin.sym} 1160 -580 0 0 {name=l8 lab=VDDD}

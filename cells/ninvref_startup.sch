@@ -139,22 +139,22 @@ C {iopin.sym} 620 -200 0 0 {name=p3 lab=VG}
 C {iopin.sym} 920 -480 0 0 {name=p4 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2 l=200u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 20 -350 0 1 {name=l1 lab=LIMIT}
 C {sg13g2_pr/cap_cmim.sym} 440 -300 2 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_wire.sym} 200 -140 0 0 {name=l2 lab=KICK}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -200 0 0 {name=l3 lab=LIMIT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN4 l=2u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -260 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MN7 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 20 -350 0 1 {name=l1 lab=LIMIT}
+C {lab_wire.sym} 200 -140 0 0 {name=l2 lab=KICK}
+C {lab_pin.sym} 1260 -200 0 0 {name=l3 lab=LIMIT}
 C {lab_pin.sym} 1260 0 0 0 {name=l4 lab=KICK}
 C {lab_wire.sym} 1320 -290 0 1 {name=l5 lab=STACK}
 C {lab_wire.sym} 1320 -100 0 1 {name=l6 lab=CANCEL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -260 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -260 0 0 {name=l7 lab=VG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1720 -170 0 1 {name=l8 lab=SENSE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MN7 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -60 0 1 {name=l9 lab=KICK}

@@ -339,3 +339,13 @@ The first trimreg_power run loaded the code at 60.5 us, which left no room to
 report a start-up figure above about 33 us against the 50 us limit. The load
 is now at 80.5 us and the run ends at 112 us, so both windows cover their
 limits with 20 us to spare.
+
+Start-up sample stopping after the schematics were redrawn
+----------------------------------------------------------
+
+The redrawn amplifier, bias, start-up, shifter and mux cells netlisted the
+same devices in another order. The start-up case in make check (slow, 3.6 V,
+1 ms ramp, seed 3) then stopped again for one of eight samples with 'Timestep
+too small' in a Q2 unit at 600 us. The devices in the drawn files now come in
+the order of the label-grid ones, so the netlists are the same line for line,
+and tests/test_schematic_netlists.py holds that order.

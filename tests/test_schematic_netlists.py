@@ -102,6 +102,18 @@ def test_same_circuit(tmp_path, cell):
         assert drawn[device][2] == params, f"{device}: parameters"
 
 
+# The start-up at slow stops in a Q2 unit for one sample when the devices of
+# these cells are netlisted in another order (doc/failures.rst), so the drawn
+# cells keep the order of the label-grid ones.
+@pytest.mark.parametrize("cell", CELLS)
+def test_same_device_order(tmp_path, cell):
+    reference_path = os.path.join(CASES, f"{cell}_label_grid.spice")
+    with open(reference_path) as handle:
+        devices = parse(handle.read(), reference_path)[3]
+    drawn = parse(netlist(cell, tmp_path), f"{cell}.sch")[3]
+    assert list(drawn) == list(devices), "device order differs from the label-grid netlist"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_no_generated_net_names(tmp_path, cell):
     _, ports, _, devices = parse(netlist(cell, tmp_path), f"{cell}.sch")
