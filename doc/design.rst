@@ -296,9 +296,28 @@ answers in ``tests/cases/``, held equal to the benches' lines by
        3.3 V and from -40 to 125 C at codes -16, 0 and +15 at 2.3, 3.3 and
        3.6 V, where the whole circuit runs too (doc/model.rst)
      - error_mv and every fitted parameter
+   * - noise
+     - op, then .noise from 0.1 Hz to 1 MHz at code 0 (each band integrated by
+       its own analysis), then ac with a current drawn from VREF
+     - density_1k_nv, density_10_nv, band_01_10_uv, band_10_100k_uv,
+       zout_dc_kohm
+   * - rppd_noise
+     - three series rppd with 10 uA, .noise at 1, 10 and 100 kHz against 4kTR
+     - thermal_ratio (100 kHz), ratio_1k
+   * - trimreg_power
+     - the synthesised trim register on the kit's cells drives TRIM; VDD,
+       VDDD and the clock ramp from 0 V, reset releases, code -1 is loaded
+     - settle_code0_us, settle_load_us, load_step_mv
    * - core_ptat (core alone, ``signoff/ninvref_core.toml``)
      - dc sweep of equal currents forced into VA, VB and VTOP
      - ptat_ua, the current at which VA equals VB
+
+The noise rows are held at tt only, to bounds of our own that the datasheet
+quotes: 500 nV/rtHz at 1 kHz, 50 uV rms from 0.1 to 10 Hz (a fifth of a
+12-bit step of a 1.04 V range) and 150 kOhm of DC output impedance. The
+rppd_thermal row holds the kit's resistors to 4kTR within 5 % at 100 kHz,
+because they run through an OSDI model and a noise figure is only as good as
+their noise. At 1 kHz their flicker noise adds about 4 %.
 
 The trim rows read "27 C and 3.3 V". signoff requires a deck's first analysis
 to be at its corner, so the trim and tc benches first solve the corner's own
@@ -352,7 +371,8 @@ of the design review at every corner.
      - R20, C3
 
 The shifters and the mux tree see the full 3.6 V across gate and drain. They
-are outside stress_kept by the plan, and the datasheet will list them.
+are outside stress_kept by the plan, and the datasheet lists them
+(doc/datasheet.rst, Supply stress).
 
 Layout
 ------

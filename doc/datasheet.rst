@@ -1,0 +1,657 @@
+ninvref datasheet
+=================
+
+ninvref is a trimmed bandgap voltage reference for IHP SG13G2. It gives
+1.0429 V on VREF from an analog supply of 2.3 to 3.6 V, for the monitor ADCs
+and the core LDOs of a processor die. A five-bit two's complement code on
+TRIM, at core supply levels, moves VREF in steps of about 5.7 mV, so that one
+trim at 27 C and 3.3 V brings every part within 4 mV of the target. The macro
+draws about 28 uA and needs no clock. It is built from sg13_hv MOS, npn13G2,
+rppd and cmim devices only.
+
+A soft trim register, ninvref_trimreg, sits beside the macro in the core
+domain. It holds the code from the fuses, resets to code 0 and loads a new
+code on one clock edge.
+
+.. code-block:: text
+
+             VDD (2.3 to 3.6 V)
+              |
+      +-------+--------+--------------------+
+      |                |                    |
+    bias --PB--> amplifier --VG--> PMOS mirror (three equal branches)
+      ^  start-up --> (PB, VG)              |
+      |                ^                    v
+      |                |        core: 2 Q1 | R3 + 16 Q2 | R2 string + Q3
+      |                +--------------------+
+      |                                     | TAP0 ... TAP31
+   VDDD, TRIM[4:0] --> 5 level shifters --> 32:1 mux tree --> VREF
+      |
+   ninvref_trimreg (CLK, RST_N, LOAD, CODE[4:0]) --> TRIM[4:0]
+
+The amplifier holds the node above Q1 equal to the node above R3 and Q2, so
+each mirror branch carries VT ln 8 / R3. The third branch drives the R2
+string over Q3, and the mux tree passes one of the 32 taps to VREF. The tree
+carries no DC current, so its switch resistance never enters VREF, but it
+sets the output impedance (see Load limits).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - description
+   * - VDD
+     - supply
+     - analog
+     - 2.3 to 3.6 V
+   * - VSS
+     - supply
+     -
+     - ground, shared by both domains
+   * - VDDD
+     - supply
+     - core
+     - 1.08 to 1.32 V, supplies the input stage of the level shifters
+   * - TRIM0 ... TRIM4
+     - input
+     - VDDD
+     - trim code, two's complement, TRIM4 the sign; code 0 selects TAP16
+   * - VREF
+     - output
+     - analog
+     - reference, at most 10 pF, no DC load
+
+The trim register (``rtl/ninvref_trimreg.sv``) has these ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - CLK
+     - input
+     - core clock, rising edge, up to 50 MHz (the flow's constraint)
+   * - RST_N
+     - input
+     - asynchronous reset, active low, clears TRIM to code 0
+   * - LOAD
+     - input
+     - while high, TRIM takes CODE on a rising edge of CLK
+   * - CODE[4:0]
+     - input
+     - the code to load
+   * - TRIM[4:0]
+     - output
+     - to TRIM0 ... TRIM4 of the macro
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - max
+     - unit
+   * - VDD
+     - 2.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 125
+     - C
+   * - capacitance on VREF
+     -
+     - 10
+     - pF
+   * - DC current drawn from VREF
+     -
+     - 6
+     - nA (for 0.5 mV of error, see Load limits)
+   * - TRIM drive
+     - VDDD-level CMOS
+     -
+     -
+
+VDD and VDDD may come up in either order. While VDDD is absent every shifter
+gives 0, and the inverted MSB turns that into TAP16, so the reference comes up
+untrimmed but centred.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one whole ``signoff run signoff/ninvref.toml``,
+the one that ``make check`` made in the clean-clone run of ``.ci/run`` on
+commit 5dee740, which ended SIGNOFF PASS. Min and max are taken over the
+corners (tt: tt, 3.3 V, 27 C; slow: ss, 2.3 V, -40 C, wcs passives; fast: ff,
+3.6 V, 125 C, bcs passives), the supply, temperature and ramp points that each
+row names, and the fixed-seed mismatch samples where the row has them. Typ is
+the worst value at tt without mismatch, and n/a where the row only runs
+mismatch samples. The core (ninvref_core) is simulated from its extracted
+layout (capacitance only) and every other cell from its schematic. The limit
+column is the specification's, or our own for the rows that
+``signoff/ninvref.toml`` adds (doc/design.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - netlist
+   * - trimmed Vref minus target, 27 C, 3.3 V (trim_accuracy)
+     - -2.296
+     - n/a
+     - 2.914
+     - mV
+     - at least -4, at most 4
+     - core extracted, other cells schematic
+   * - Vref at the middle code minus target, 3 sigma about the mean (untrimmed_spread)
+     - -52.89
+     - n/a
+     - 54.3
+     - mV
+     - at least -50, at most 50
+     - core extracted, other cells schematic
+   * - largest step between adjacent trim codes, 27 C and 3.3 V (trim_step)
+     - 5.685
+     - 5.685
+     - 5.685
+     - mV
+     - at most 8
+     - core extracted, other cells schematic
+   * - codes left between the trimmed code and either end of the range, 27 C and 3.3 V (trim_range)
+     - 14
+     - 15
+     - 15
+     - codes
+     - at least 2
+     - core extracted, other cells schematic
+   * - codes left between the trimmed code and either end, every mismatch sample (trim_range_mismatch)
+     - 8
+     - n/a
+     - 15
+     - codes
+     - at least 2
+     - core extracted, other cells schematic
+   * - box coefficient from -40 to 125 C after a 27 C trim (tc_box)
+     - 8.753
+     - 13.3
+     - 13.81
+     - ppm/C
+     - at most 50
+     - core extracted, other cells schematic
+   * - box coefficient after a 27 C trim, every mismatch sample (tc_box_mismatch)
+     - 8.487
+     - n/a
+     - 33.15
+     - ppm/C
+     - at most 50
+     - core extracted, other cells schematic
+   * - box coefficient at typical (tc_typical)
+     - 12.4
+     - 12.4
+     - 12.4
+     - ppm/C
+     - at most 25
+     - core extracted, other cells schematic
+   * - largest distance from target from -40 to 125 C after a 27 C, 3.3 V trim (accuracy)
+     - 1.609
+     - 2.915
+     - 3.111
+     - mV
+     - at most 18
+     - core extracted, other cells schematic
+   * - largest distance from target from -40 to 125 C after a 27 C, 3.3 V trim, every mismatch sample (accuracy_mismatch)
+     - 1.058
+     - n/a
+     - 7.011
+     - mV
+     - at most 18
+     - core extracted, other cells schematic
+   * - Vref change from 2.3 to 3.6 V (line_regulation)
+     - 0.1036
+     - 0.317
+     - 0.3302
+     - mV
+     - at most 4
+     - core extracted, other cells schematic
+   * - supply rejection at 10 kHz (psrr_10k)
+     - 56.42
+     - 57.52
+     - 57.52
+     - dB
+     - at least 40
+     - core extracted, other cells schematic
+   * - supply rejection at DC (psrr_dc)
+     - 70.92
+     - 86.08
+     - 86.08
+     - dB
+     - at least 60
+     - core extracted, other cells schematic
+   * - core loop phase margin, 10 pF on VREF (phase_margin)
+     - 93.78
+     - 95.79
+     - 97.45
+     - deg
+     - at least 55
+     - core extracted, other cells schematic
+   * - VDD current, settled (supply_current)
+     - 27.68
+     - 27.68
+     - 27.68
+     - uA
+     - at most 45
+     - core extracted, other cells schematic
+   * - from VDD crossing 2.3 V until Vref stays within 1 %, trim code flipping every shifter (startup_settle)
+     - 0
+     - 5.866
+     - 8.393
+     - us
+     - at most 50
+     - core extracted, other cells schematic
+   * - start-up settling, every mismatch sample, at the corner where the kick's release margin is least (startup_mismatch)
+     - 0
+     - n/a
+     - 9.016
+     - us
+     - at most 50
+     - core extracted, other cells schematic
+   * - from VDD crossing 2.3 V until the amplifier bias stays within 5 % of its final value (bias_startup)
+     - 0
+     - 0
+     - 2.517
+     - us
+     - at most 50
+     - core extracted, other cells schematic
+   * - from VDD crossing 2.3 V until VREF stays within 1 % of its DC value at code 0, with VDDD, the clock and the trim register in reset ramping alongside (regpower_settle)
+     - 3.246
+     - 5.733
+     - 8.055
+     - us
+     - at most 50
+     - core extracted, other cells schematic
+   * - from the clock edge that loads code -1 until VREF stays within 0.1 % of TAP15, about a sixth of a code step (the trim block bench settles steps of up to 31 codes to 0.1 % in 5 to 7 us) (regload_settle)
+     - 1.327
+     - 1.327
+     - 1.505
+     - us
+     - at most 10
+     - core extracted, other cells schematic
+   * - VREF's peak above its settled value after VDD dips to 0.8 or 1.5 V and returns in 100 ns or 1 us, codes -16 and +15 (R20) (brownout_peak)
+     - 2.41
+     - 3.278
+     - 3.854
+     - %
+     - at most 5
+     - core extracted, other cells schematic
+   * - from the end of VDD's return until VREF stays within 1 % of its settled value, the same dips and codes (R20, C3) (brownout_recover)
+     - 3.964
+     - 4.591
+     - 4.683
+     - us
+     - at most 50
+     - core extracted, other cells schematic
+   * - output noise density at 1 kHz, code 0 (noise_1k)
+     - 373.5
+     - 373.5
+     - 373.5
+     - nV/rtHz
+     - at most 500
+     - core extracted, other cells schematic
+   * - output noise from 0.1 to 10 Hz, code 0 (noise_band)
+     - 27.63
+     - 27.63
+     - 27.63
+     - uV rms
+     - at most 50
+     - core extracted, other cells schematic
+   * - VREF's DC output impedance, code 0 (zout_dc)
+     - 81.45
+     - 81.45
+     - 81.45
+     - kOhm
+     - at most 150
+     - core extracted, other cells schematic
+   * - model against transistors from -40 to 125 C (model_agreement)
+     - 0.3246
+     - 0.3246
+     - 0.3246
+     - mV
+     - at most 2
+     - model against the extracted core and schematics
+
+The untrimmed spread is a stretch row and misses. Its mean plus or minus three
+sigma spans -52.9 to 54.3 mV over the 30 samples of this run against 50 mV,
+and -37.4 to 36.4 mV over 100 other samples (doc/mismatch100.rst, which ran
+before the last change of the second stage and of the solver options). The trim range still keeps 8 codes
+in hand on the worst sample.
+
+The trim register's rows come from the same run. The flow times its own slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - netlist
+   * - failed checks of the self-checking bench around the model (logic_bench)
+     - 0
+     - 0
+     - 0
+     - checks
+     - at most 0
+     - register RTL and gates, model
+   * - output bits unknown after reset in Icarus (logic_reset)
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - register RTL and gates
+   * - worst setup slack at the slow and fast corners, 5 % derate (flow_setup)
+     - 15.04
+     - 15.04
+     - 15.04
+     - ns
+     - at least 0
+     - routed register, extracted
+   * - worst hold slack at the slow and fast corners, 5 % derate (flow_hold)
+     - 0.2328
+     - 0.2328
+     - 0.2328
+     - ns
+     - at least 0
+     - routed register, extracted
+   * - routing and DRC violations after detailed route (flow_violations)
+     - 0
+     - 0
+     - 0
+     - count
+     - at most 0
+     - routed register
+
+The target
+----------
+
+The target is 1.0429 V. It is VREF at the tap whose temperature slope is zero
+at 27 C in the typical corner (tc bench at tt), and it is locked in every
+corner of the sign-off. The reference of a silicon bandgap is usually quoted
+near 1.2 V, because its zero-slope output lies near the bandgap voltage
+extrapolated to 0 K (about 1.17 V for silicon) plus a few thermal voltages.
+The npn13G2 is a SiGe HBT, and in the kit's model its base-emitter voltage
+extrapolates to a lower value. The model bench fits VG0 = 0.984 V and
+XTI = 3.90 to Q3 at tt, which puts the zero-slope output of a plain PTAT
+bandgap at VG0 + (XTI - 1) VT, about 1.059 V. The model's emission
+coefficient also grows with temperature (TNF, fitted as 162 ppm/K), so the
+PTAT term curves upward and the zero-slope point needs a little less of it.
+That brings the output to 1.043 V. Trimmed to 1.2 V instead, the same core
+would carry about 0.16 V more PTAT voltage, a slope of about 0.5 mV/K
+(440 ppm/C), against the specification's 50 ppm/C.
+
+Trim procedure
+--------------
+
+Each part is trimmed once, at 27 C and VDD = 3.3 V.
+
+1. Power up with the trim register in reset, so the macro sits at code 0,
+   and wait for VREF to settle (regpower_settle, at most 8.06 us).
+2. Measure VREF at code 0 with a high-impedance meter. Call it V0.
+3. Take code = round((1.0429 V - V0) / 5.69 mV), limited to -16 ... +15.
+   The step is PTAT, so at 27 C it is 5.69 mV at every corner (trim bench).
+4. Burn the code into the fuses. At each power-up the system asserts
+   RST_N, then loads the code with LOAD high over one rising edge of CLK.
+   VREF moves within 1.51 us (regload_settle).
+
+The residual after trim is at most half a step, 2.85 mV, plus the meter's
+error, and the trim_accuracy row holds it within 4 mV over every mismatch
+sample of the run.
+
+For example, a part reads V0 = 1.0263 V, which is 16.6 mV low. 16.6 / 5.69 is
+2.92, so the code is +3 (TRIM[4:0] = 00011). VREF then reads about
+1.0263 + 3 x 0.00569 = 1.0434 V, 0.5 mV above target. A part reading
+1.0512 V takes code -1 (TRIM[4:0] = 11111) and lands near 1.0455 V, 2.6 mV
+above target, because 8.3 mV is 1.46 steps and rounds to 1.
+
+The codes reach from 16 steps below V0 to 15 steps above it, so a part is
+trimmable while V0 lies between 0.958 and 1.134 V. The trim_range rows keep at least 2 codes in hand at every corner
+and over every mismatch sample.
+
+Start-up and brown-out
+----------------------
+
+The reference starts by itself on supply ramps of 10 us and 1 ms, the two
+that the benches run. A
+start-up circuit pulls the amplifier's output and the bias line down until
+both the bias current and the core current flow, then releases. It has no
+latch, so it acts again after every brown-out. VREF stays within 1 % of its
+final value from 8.39 us after VDD crosses 2.3 V at the latest, over the
+corners, both ramps and both supply ends (startup_settle), and within
+9.02 us over the mismatch samples at slow.
+
+With the trim register in the loop, VREF first settles at code 0, within
+8.06 us of VDD crossing 2.3 V, and moves to the loaded code within
+1.51 us of the loading clock edge (trimreg_power bench). While VDDD is low
+the shifters give code 0 whatever the register holds. A brown-out of VDDD
+that may have upset the register must be followed by a reset and a new load.
+
+When VDD dips to 0.8 or 1.5 V and returns in 100 ns or 1 us, VREF rises at
+most 3.85 % above its settled value and is back within 1 % 4.68 us
+after VDD has returned (brownout_peak, brownout_recover). A dip to 1.5 V keeps
+the reference running. A dip to 0.8 V stops it, and it restarts as from
+power-up.
+
+.. image:: plots/startup.png
+
+Output noise
+------------
+
+The output noise at code 0 and tt comes from a .noise analysis of the whole
+circuit (noise bench). The rppd resistors run through an OSDI model, so the
+rppd_noise bench checks first that .noise sees their noise: three series
+resistors read 1.0004 of 4kTR at 100 kHz. The amplifier's input pair sets
+the flicker noise, and the gain from the PTAT voltage to VREF (about 6.6)
+multiplies it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - unit
+   * - density at 1 kHz
+     - 373
+     - nV/rtHz
+   * - density at 10 Hz
+     - 3470
+     - nV/rtHz
+   * - 0.1 to 10 Hz
+     - 27.6
+     - uV rms
+   * - 10 Hz to 100 kHz
+     - 79.9
+     - uV rms
+
+Taken as Gaussian, 0.1 to 10 Hz noise of 27.6 uV rms is about 180 uV
+peak to peak. ngspice has no noise in transient runs, so the settling figures
+above carry none.
+
+.. image:: plots/noise.png
+
+Load limits
+-----------
+
+VREF must drive a high-impedance input, such as the gate of a buffer or of an
+LDO's error amplifier. Its DC output impedance is 81 kOhm at code 0
+(noise bench), the mux tree's switches and part of the R2 string, so each
+10 nA drawn from VREF moves it by about 0.8 mV. A switched-capacitor ADC
+input must sit behind a buffer: a 1 pF sampling capacitor recharged at 1 MHz
+draws about 1 uA on average, which would move VREF by some 80 mV.
+
+Every bench loads VREF with 10 pF. A larger capacitance does not disturb the
+core loop, which closes before the mux tree, but it slows settling with a
+time constant of about 81 kOhm times the load.
+
+Supply stress
+-------------
+
+The bias, start-up, mirror, amplifier and core keep every sg13_hv MOS within
+the kit's 3.3 V rating at VDD = 3.6 V (stress_kept, at most 3.18 V). The
+level shifters and the mux tree switch between VSS and VDD, so some of their
+devices see the full supply across gate and drain or gate and body. The table
+lists those above 3.3 V in the stress bench at 3.6 V, the worst of tt, slow
+and fast, with the number of instances that exceed it. The HV devices are
+rated for 3.3 V operation, and the 3.6 V end of the range is 9 % above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - instances
+     - VGS (V)
+     - VDS (V)
+     - VGD (V)
+     - VGB (V)
+   * - ninvref_mux2
+     - MNA
+     - 1
+     - 2.95
+     - 0.43
+     - 2.95
+     - 3.60
+   * - ninvref_mux2
+     - MNB
+     - 30
+     - 2.95
+     - 0.44
+     - 2.94
+     - 3.60
+   * - ninvref_mux2
+     - MPA
+     - 1
+     - 1.91
+     - 0.43
+     - 1.92
+     - 3.60
+   * - ninvref_mux2
+     - MPB
+     - 30
+     - 1.91
+     - 0.44
+     - 1.92
+     - 3.60
+   * - ninvref_shift
+     - MN2
+     - 5
+     - 0.50
+     - 3.60
+     - 3.60
+     - 0.50
+   * - ninvref_shift
+     - MNO1
+     - 5
+     - 1.16
+     - 3.60
+     - 3.60
+     - 1.16
+   * - ninvref_shift
+     - MNO2
+     - 5
+     - 3.60
+     - 2.02
+     - 3.60
+     - 3.60
+   * - ninvref_shift
+     - MP1
+     - 5
+     - 0.57
+     - 3.60
+     - 3.60
+     - 0.57
+   * - ninvref_shift
+     - MP2
+     - 5
+     - 3.60
+     - 0.57
+     - 3.60
+     - 3.60
+   * - ninvref_shift
+     - MPO1
+     - 5
+     - 3.60
+     - 2.00
+     - 3.60
+     - 3.60
+   * - ninvref_shift
+     - MPO2
+     - 5
+     - 2.00
+     - 3.60
+     - 3.60
+     - 2.00
+
+Layout
+------
+
+The core (ninvref_core) is drawn: the npn13G2 array, R2, R3 and the input
+pair in one common-centroid block of 92.7 by 136.0 um, DRC clean, LVS matched
+and simulated from its extracted netlist in every figure above
+(``signoff/ninvref_core.toml``). Its pins are labelled in the top cell on
+Metal2 to Metal4 inside the block, where the wiring of the next level will
+reach them: VSS, VA, VB, VTOP, TAIL, OUTA, OUTB and TAP0 ... TAP31. The
+mirror, amplifier, bias, start-up, shifters and mux tree are not drawn yet,
+so the macro's outline and its pin positions are not fixed. The trim register
+goes through the stock OpenROAD flow in a 95 um square die (60 um core, 336
+um2 of cells), with no routing or DRC violation and positive setup and hold
+slack at the slow and fast corners with a 5 % derate. The kit's density rules
+are left to the chip's fill, and the register alone breaks 15 of them.
+
+.. image:: ninvref_core_layout.png
+
+Curves
+------
+
+Each plot is drawn by ``tools/datasheet_plots.py`` from the records of the
+run named below (``make plots``).
+
+.. image:: plots/vref_temperature.png
+
+.. image:: plots/vref_supply.png
+
+.. image:: plots/vref_code.png
+
+.. image:: plots/psrr.png
+
+.. image:: plots/loop.png
+
+Model
+-----
+
+``model/ninvref_model.sv`` is a real-number model for chip simulation
+(doc/model.rst). Its parameters are fitted to block simulations at the same
+corner by the model bench, and it stays within 0.33 mV of the transistors
+from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and 3.6 V, and at every
+code at 27 C and 3.3 V (model_agreement, at most 2 mV, at tt). doc/sweeps.rst
+gives its tables over every code, temperature and supply.

@@ -25,8 +25,11 @@ The amplifier holds the node above Q1 equal to the node above R3 and Q2, so
 every mirror branch carries VT ln 8 / R3. The third branch drives the R2 string
 over Q3, and the mux tree passes one of its 32 taps to VREF with no DC current.
 Code 0 selects TAP16, where the output's temperature slope is zero at the
-typical corner. doc/design.rst describes the circuit, its error budget and its
-benches.
+typical corner. The trim register ninvref_trimreg (rtl/) holds the code in the
+core domain beside the macro, resets to code 0 and loads a new code on one
+clock edge. doc/datasheet.rst is the datasheet for the engineer who
+integrates the macro, and doc/design.rst describes the circuit, its error
+budget and its benches.
 
 | port | direction | use |
 |---|---|---|
@@ -39,7 +42,7 @@ benches.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/ninvref.toml`,
-the run that `make check` makes, in the clean-clone run of `.ci/run` on commit daba782. The core (ninvref_core) is
+the run that `make check` makes, in the clean-clone run of `.ci/run` on commit 5dee740, which ended SIGNOFF PASS. The core (ninvref_core) is
 simulated from its extracted layout (capacitance only) and every other cell
 from its schematic. The tt column is the typical corner (tt, 3.3 V, 27 C),
 taken at the worst of the supply, temperature and ramp points that the row
@@ -61,7 +64,12 @@ it fell. slow is ss, 2.3 V and -40 C with wcs passives, fast is ff, 3.6 V and
 | startup_settle | at most 50 us | 5.87 us (10 us ramp, 3.6 V) | 8.39 us, slow, 10 us ramp, 3.6 V |
 | bias_startup | at most 50 us | 0 us | 2.52 us, slow, 10 us ramp, 3.6 V |
 | supply_current | at most 45 uA | 27.7 uA | tt only |
-| model_agreement, logic and flow rows | | not built yet | |
+| model_agreement, real-number model against the transistors | at most 2 mV | 0.32 mV | tt only |
+| logic_bench, failed checks around the model | none | 0 | tt only |
+| logic_reset, output bits unknown after reset | none | 0 | tt only |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 15.04 ns (slow) | tt only |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.233 ns (fast) | tt only |
+| flow_violations, routing and DRC after detailed route | none | 0 | tt only |
 
 The mismatch rows draw fixed-seed samples. Each is given as its worst sample,
 and the mean and sigma over its samples.
@@ -91,6 +99,12 @@ hold in the same run at every corner.
 | stress_kept, mirror, amplifier, start-up, bias and pair at 3.6 V | at most 3.3 V | 2.98 V | 3.18 V, fast |
 | brownout_peak, VREF above settled after a supply dip | at most 5 % | 3.28 % | 3.85 %, fast |
 | brownout_recover, back within 1 % after the dip | at most 50 us | 4.59 us | 4.68 us, slow |
+| regpower_settle, VREF at code 0 with the trim register in reset | at most 50 us | 5.73 us | 8.06 us, slow |
+| regload_settle, VREF after the register loads code -1 (0.1 %) | at most 10 us | 1.33 us | 1.51 us, fast |
+| rppd_thermal, rppd noise against 4kTR at 100 kHz | 0.95 to 1.05 | 1.0004 | tt only |
+| noise_1k, output noise density at 1 kHz | at most 500 nV/rtHz | 373 nV/rtHz | tt only |
+| noise_band, output noise from 0.1 to 10 Hz | at most 50 uV rms | 27.6 uV rms | tt only |
+| zout_dc, VREF's DC output impedance | at most 150 kOhm | 81 kOhm | tt only |
 
 The core's own configuration, `signoff/ninvref_core.toml`, signs off the
 drawn core alone: the kit's DRC deck finds no error, LVS matches, and
@@ -116,6 +130,9 @@ into build/layout, `make check-rules` measures LU.b and the wide-line spacing
 on it, and `make layout-png` redraws its picture. `make crossings`,
 `make mismatch100` and `make sweeps` (the model over every code, temperature
 and supply, doc/sweeps.rst) run the long sweeps that stay out of CI.
+`make flow` runs the trim register through the stock OpenROAD flow into
+build/flow, and `make plots SPEC=...` redraws the datasheet's curves from a
+whole run's records.
 
 ## Tools
 
@@ -134,7 +151,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 `.ci/run` installs what the build uses and runs `make check`. The last whole
-run took 18 minutes for `make check` (1060 s on 8 cores).
+run took 20 minutes for `make check` (1212 s on 8 cores).
 
 ## Files
 
