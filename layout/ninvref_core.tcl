@@ -10,7 +10,7 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load ninvref_core
 units microns
 
-# drawing helpers
+# drawing procedures
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
     paint $layer
