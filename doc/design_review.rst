@@ -45,8 +45,8 @@ locked limits it includes.
      - serious
      - R2base is set from the first typical run so that the zero-TC point sits
        on TAP16. The model uses nF(T).
-     - trim_range, trim_range_mismatch; model_agreement (model not built yet,
-       listed as pending)
+     - trim_range, trim_range_mismatch; model_agreement (model bench at tt,
+       with nF(T) fitted from the block runs)
    * - R4
      - With an amplifier that swings VG by 1.3 V across the supply range, 70 dB
        of gain leaves 3.1 mV at VREF, the whole line row.
@@ -62,7 +62,9 @@ locked limits it includes.
        current-limited kick. The stress bench reports the largest \|VGS\| and
        \|VDS\| of each block.
      - stress_kept (own row, VDD = 3.6 V at every corner); the stress bench
-       prints every block
+       prints every block, and the datasheet's supply-stress table lists every
+       shifter and mux device above 3.3 V (tools/stress_table.py on the stress
+       runs)
    * - R6
      - The shifter's worst point (ss, -40 C, VDD 3.6 V, VDDD 1.08 V) is reached
        by no locked corner, and op or DC sweeps settle a latch that cannot
@@ -79,7 +81,9 @@ locked limits it includes.
      - serious
      - The settle row ramps VDDD with VDD and the code present. The late-VDDD
        sequence and the settling after a code load are figures of our own.
-     - startup_settle; code-load settling (trim block bench)
+     - startup_settle; code-load settling (trim block bench); regpower_settle
+       and regload_settle (own rows, trimreg_power bench with the trim register
+       in the loop: code 0 after power-up, then the load of code -1)
    * - R8
      - The offset-sized load mirror puts a doublet near 1 MHz and VB sees
        16.1 kOhm (pole at 4.9 MHz), so a 1 MHz crossover leaves about 50

@@ -12,19 +12,15 @@ schematics). A row with no value stops the script.
 import csv
 import sys
 
-from record_table import limits, worst
+from record_table import limit_text, limits, worst
 
 
 DEFAULT_SOURCE = "core extracted, other cells schematic"
 
 
 def bound(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
+    """The row's limit without its unit, which has a column of its own."""
+    return limit_text({key: row[key] for key in ("min", "max") if key in row})
 
 
 def main():
