@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ninvref_core ninvref_mirror ninvref_amp ninvref_bias ninvref_startup ninvref_shift ninvref_mux2
+CELLS := ninvref_core ninvref_mirror ninvref_amp ninvref_bias ninvref_startup ninvref_mux2
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CORNER ?= tt
 BENCHES_TT := trim tc line psrr loop startup bias_start idd stress brownout

@@ -211,7 +211,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=MLA_7 l=10u w=10u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MLA_8 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -180 0 0 {name=MLB_7 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -60 0 0 {name=MLB_8 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -200 0 0 {name=MS_1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -200 0 0 {name=MS_1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2260 -90 0 0 {name=RS_1 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 2260 10 0 0 {name=RS_2 w=2e-6 l=80u model=rppd body=VSS spiceprefix=X b=0 m=1

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {NMOS carries the low taps} 20 -40 0 0 0.2 0.2 {}
-T {twice as wide, for taps near 1.4 V at VDD 2.3 V} 450 -220 0 0 0.2 0.2 {}
+T {twice as wide, for taps near 1.4 V at VDDT 2.25 V} 450 -220 0 0 0.2 0.2 {}
 T {as MNA} 20 200 0 0 0.2 0.2 {}
 T {as MPA} 450 20 0 0 0.2 0.2 {}
-N -100 -300 430 -300 {lab=VDD}
+N -100 -300 430 -300 {lab=VDDT}
 N -100 300 170 300 {lab=VSS}
 N 180 -180 180 -150 {lab=A}
 N 180 -180 420 -180 {lab=A}
@@ -22,8 +22,8 @@ N 220 -120 240 -120 {lab=SB}
 N 360 -120 380 -120 {lab=S}
 N 170 -120 180 -120 {lab=VSS}
 N 170 -120 170 -70 {lab=VSS}
-N 420 -120 430 -120 {lab=VDD}
-N 430 -300 430 -120 {lab=VDD}
+N 420 -120 430 -120 {lab=VDDT}
+N 430 -300 430 -120 {lab=VDDT}
 N 180 60 180 90 {lab=B}
 N 180 60 420 60 {lab=B}
 N 420 60 420 90 {lab=B}
@@ -36,12 +36,12 @@ N 220 120 240 120 {lab=S}
 N 360 120 380 120 {lab=SB}
 N 170 120 180 120 {lab=VSS}
 N 170 120 170 300 {lab=VSS}
-N 420 120 430 120 {lab=VDD}
-N 430 70 430 120 {lab=VDD}
+N 420 120 430 120 {lab=VDDT}
+N 430 70 430 120 {lab=VDDT}
 N 560 0 560 180 {lab=Y}
 N 560 0 640 0 {lab=Y}
 N 560 -60 560 0 {lab=Y}
-C {iopin.sym} -100 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -100 -300 0 1 {name=p1 lab=VDDT}
 C {iopin.sym} -100 300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -100 -180 0 0 {name=p3 lab=A}
 C {ipin.sym} -100 60 0 0 {name=p4 lab=B}
@@ -57,4 +57,4 @@ C {lab_pin.sym} 360 -120 0 0 {name=l2 lab=S}
 C {lab_pin.sym} 170 -70 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 240 120 0 1 {name=l4 lab=S}
 C {lab_pin.sym} 360 120 0 0 {name=l5 lab=SB}
-C {lab_pin.sym} 430 70 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 430 70 0 1 {name=l6 lab=VDDT}

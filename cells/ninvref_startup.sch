@@ -9,8 +9,8 @@ No latch, so it fires again after a brown-out.} -200 -740 0 0 0.3 0.3 {}
 T {pull-up reference} -60 -610 0 0 0.25 0.25 {}
 T {wide diode drops about one threshold,
 so MP2 sees at most 3.2 V at 3.6 V} 130 -470 0 0 0.2 0.2 {}
-T {long and narrow: 25 to 140 nA from
-2.3 to 3.6 V, own well at LIMIT} 130 -280 0 0 0.2 0.2 {}
+T {20 units of 0.35/10 in series, one well
+at LIMIT: 25 to 140 nA from 2.3 to 3.6 V} 130 -280 0 0 0.2 0.2 {}
 T {0.15 pF lifts KICK on a fast supply
 ramp, before MP2's channel has formed;
 bottom plate on VDD} 560 -330 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ N 30 -540 30 -440 {lab=VDD}
 N -40 -440 -20 -440 {lab=LIMIT}
 N -40 -440 -40 -380 {lab=LIMIT}
 N -40 -380 20 -380 {lab=LIMIT}
-N 20 -320 20 -290 {lab=LIMIT}
+N 20 -300 20 -290 {lab=LIMIT,TRICKLE[1:19]}
 N 20 -260 30 -260 {lab=LIMIT}
 N 30 -320 30 -260 {lab=LIMIT}
 N 20 -320 30 -320 {lab=LIMIT}
@@ -132,18 +132,18 @@ N 1720 120 1730 120 {lab=VSS}
 N 1720 -120 1720 -80 {lab=SENSE}
 N 1730 120 2120 120 {lab=VSS}
 N 1720 -230 1720 -120 {lab=SENSE}
-N 20 -230 20 -140 {lab=KICK}
+N 20 -230 20 -200 {lab=TRICKLE[1:19],KICK}
 C {iopin.sym} -200 -540 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 120 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 620 -200 0 0 {name=p3 lab=VG}
 C {iopin.sym} 920 -480 0 0 {name=p4 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2 l=200u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2[1:20] l=10u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 440 -300 2 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN4 l=2u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN4 l=2u w=11u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -260 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -158,3 +158,5 @@ C {lab_wire.sym} 1320 -100 0 1 {name=l6 lab=CANCEL}
 C {lab_pin.sym} 1660 -260 0 0 {name=l7 lab=VG}
 C {lab_wire.sym} 1720 -170 0 1 {name=l8 lab=SENSE}
 C {lab_pin.sym} 2120 -60 0 1 {name=l9 lab=KICK}
+C {lab_pin.sym} 20 -300 0 0 {name=l90 sig_type=std_logic lab=LIMIT,TRICKLE[1:19]}
+C {lab_pin.sym} 20 -200 0 0 {name=l91 sig_type=std_logic lab=TRICKLE[1:19],KICK}
