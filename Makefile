@@ -122,3 +122,19 @@ sweeps: netlists layout
 	rm -rf build/sweeps
 	signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
 	python3 benches/model/sweeps.py build/sweeps/signoff build/sweeps tt slow fast
+
+# The core extracted with wire and via resistance: the metal along R3, R2base
+# and the steps (tools/core_rc.py), then the tc bench at tt on that netlist
+# (about 15 minutes). Run by hand, never in CI; sign-off stays capacitance only.
+.PHONY: core-rc
+core-rc: netlists layout
+	@mkdir -p build/core_rc
+	sed 's/^\[spice\]/[[cell]]\nname = "ninvref_core"\nparasitics = "rc"\n\n[spice]/' signoff/ninvref_core.toml > build/core_rc/ninvref_core.toml
+	sed '/^layout = "build\/layout\/ninvref_core.gds"/a parasitics = "rc"' signoff/ninvref.toml > build/core_rc/ninvref.toml
+	@grep -q '^parasitics = "rc"' build/core_rc/ninvref_core.toml && grep -q '^parasitics = "rc"' build/core_rc/ninvref.toml \
+	  || { echo "core-rc: no rc setting in the copied configurations"; exit 1; }
+	signoff extract build/core_rc/ninvref_core.toml
+	cp build/extracted/ninvref_core.spice build/core_rc/ninvref_core.spice
+	signoff extract signoff/ninvref_core.toml
+	python3 tools/core_rc.py build/core_rc/ninvref_core.spice; status=$$?; \
+	  signoff sim build/core_rc/ninvref.toml tc --corner tt --out build/core_rc/tc || status=1; exit $$status

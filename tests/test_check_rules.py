@@ -49,6 +49,9 @@ KNOWN = [
     ("tm2_narrow_4.9", []),
     ("tm2_short_4.9", []),
     ("tm2_ind_4.9", []),
+    ("res_clear", []),
+    ("res_touch", []),
+    ("res_m4", ["Res.metal PolyRes", "Res.metal PolyRes"]),
 ]
 for level in range(2, 6):
     KNOWN += [(f"m{level}_0.25", []), (f"m{level}_0.23", [f"M{level}.e Metal{level}"])]
@@ -58,7 +61,9 @@ for level in range(2, 6):
 def test_known_answer(tmp_path, case, expected):
     result = check(draw(tmp_path, case), "top")
     lines = result.stdout.splitlines()
-    assert [" ".join(line.split()[:2]) for line in lines[:-1]] == expected, result.stdout + result.stderr
+    assert [" ".join(line.split()[:2]) for line in lines[:-2]] == expected, result.stdout + result.stderr
+    bodies = sum(rule.startswith("Res.metal") for rule in expected)
+    assert lines[-2] == f"check_rules: {bodies} resistor bodies under metal"
     assert lines[-1] == f"check_rules: {len(expected)} violations"
     assert result.returncode == (1 if expected else 0)
 
@@ -69,6 +74,7 @@ def test_known_answer(tmp_path, case, expected):
     ("m1_0.21", "space 0.210 um, minimum 0.220 um"),
     ("m4_10um_0.59", "space 0.590 um, minimum 0.600 um"),
     ("tm2_4.9", "space 4.900 um, minimum 5.000 um"),
+    ("res_m4", "body under Metal4"),
 ])
 def test_measured_value(tmp_path, case, measured):
     assert measured in check(draw(tmp_path, case), "top").stdout

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Measure the SG13G2 rules LU.b and the wide-line spacing rules on a GDS."""
+"""Measure the SG13G2 rules LU.b and the wide-line spacing rules on a GDS, and count
+resistor bodies under metal."""
 import argparse
 import math
 import os
@@ -26,8 +27,14 @@ LAYERS = {
     "PWell.block": (46, 21),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "TopMetal2": (134, 0),
+    "PolyRes": (128, 0),
 }
+
+# Metal over a resistor's body couples into it and, for rppd, heats it
+# unevenly, so the count of covered bodies must be 0.
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # LU.b, section 7.2.2 (Additional Rules for Substrate and NWell Ties)
 TIE_REACH = 20.0
@@ -125,9 +132,21 @@ def check_wide(rule, layer, width, run, space, regions, dbu):
     return found
 
 
+def check_bodies(regions, dbu):
+    found = []
+    for body in regions["PolyRes"].each():
+        piece = db.Region(body)
+        over = [name for name in METALS if not (regions[name] & piece).is_empty()]
+        if over:
+            center = body.bbox().center()
+            found.append(("Res.metal", "PolyRes", center.x * dbu, center.y * dbu,
+                          "body under " + ", ".join(over)))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(
-        description="Measure LU.b and the wide-line spacing rules.",
+        description="Measure LU.b and the wide-line spacing rules, and count resistor bodies under metal.",
         epilog="Exits 0 when clean, 1 on violations and 2 when the layout cannot be checked.")
     parser.add_argument("gds")
     parser.add_argument("topcell", nargs="?")
@@ -135,7 +154,8 @@ def main():
 
     try:
         dbu, regions = load(arguments.gds, arguments.topcell)
-        found = check_ties(regions, dbu)
+        bodies = check_bodies(regions, dbu)
+        found = check_ties(regions, dbu) + bodies
         for rule in WIDE_RULES:
             found += check_wide(*rule, regions, dbu)
     except CheckError as error:
@@ -148,6 +168,7 @@ def main():
     found.sort(key=lambda item: (item[0], round(item[3], 3), round(item[2], 3)))
     for rule, layer, x, y, measured in found:
         print(f"{rule} {layer} at ({x:.3f}, {y:.3f}) {measured}")
+    print(f"check_rules: {len(bodies)} resistor bodies under metal")
     print(f"check_rules: {len(found)} violations")
     return 1 if found else 0
 

@@ -6,7 +6,14 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0), "Cont": (6, 0), "nSD.block": (7, 21), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "IND": (27, 0), "Metal3": (30, 0), "NWell": (31, 0), "PWell.block": (46, 21),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0), "PolyRes": (128, 0),
+}
+
+# metal layer over a 2 by 9 um body and how far its edge reaches into the body (negative: short of it)
+BODIES = {
+    "res_clear": ("Metal3", -0.3),
+    "res_touch": ("Metal1", 0.0),
+    "res_m4": ("Metal4", 0.5),
 }
 
 # layer, wide line width, gap, parallel run, neighbour width, side of the wide line
@@ -75,6 +82,12 @@ def draw_ties(layout, top, reach, width, cover, contact):
         box(layout, top, cover, 1 + reach - width - 0.31, -0.31, 1 + reach + 0.31, 1.31)
 
 
+def draw_body(layout, top, layer, reach):
+    box(layout, top, "PolyRes", 0, 0, 2, 9)
+    box(layout, top, "PolyRes", 4, 0, 6, 9)
+    box(layout, top, layer, -3, 9 - reach, 7, 10 - reach)
+
+
 def main():
     case, path = sys.argv[1:]
     layout = db.Layout()
@@ -82,6 +95,8 @@ def main():
 
     if case in PAIRS:
         draw_pair(layout, layout.create_cell("top"), *PAIRS[case], WIDE_COVERS.get(case))
+    elif case in BODIES:
+        draw_body(layout, layout.create_cell("top"), *BODIES[case])
     elif case in TIES:
         draw_ties(layout, layout.create_cell("top"), *TIES[case])
     elif case == "blank":
