@@ -267,24 +267,29 @@ proc track_y {row side kind} {
     return [expr {[lindex $::res_rows $row] + $side*$d}]
 }
 
-# the wire from a row's end down to the next row, beyond the dummies
+# The wire from a row's end down to the next row runs beyond the dummies.
+# Those hops are the longest, so their wires are as wide as the room allows.
 proc side_x {row kind} {
     set near [expr {$row % 2 == 0 ? "R2B" : "S"}]
-    set d [expr {$kind eq "R3" ? 2.5 : $kind eq $near ? 3.0 : 2.0}]
+    set d [expr {$kind eq "R3" ? 2.5 : $kind eq $near ? 4.0 : 2.2}]
     if {$row % 2 == 0} {
         return [expr {$::res_x0 - 2.1 - $d}]
     }
     return [expr {$::res_right + $d}]
 }
 
-proc track {kind y x1 x2} {
-    set w [dict get $::track_width $kind]
+proc track {kind y x1 x2 {w ""}} {
+    if {$w eq ""} {
+        set w [dict get $::track_width $kind]
+    }
     rect [dict get $::track_layer $kind] [expr {min($x1, $x2) - $w/2}] [expr {$y - $w/2}] \
         [expr {max($x1, $x2) + $w/2}] [expr {$y + $w/2}]
 }
 
-proc riser {kind x y1 y2} {
-    set w [dict get $::track_width $kind]
+proc riser {kind x y1 y2 {w ""}} {
+    if {$w eq ""} {
+        set w [dict get $::track_width $kind]
+    }
     rect [dict get $::track_layer $kind] [expr {$x - $w/2}] [expr {min($y1, $y2)}] [expr {$x + $w/2}] [expr {max($y1, $y2)}]
 }
 
@@ -320,9 +325,10 @@ foreach kind {R3 R2B S} {
             track $kind $y1 $x1 $x2
         } else {
             set xs [side_x $row1 $kind]
-            track $kind $y1 $x1 $xs
-            track $kind $y2 $xs $x2
-            riser $kind $xs $y1 $y2
+            set w [expr {$kind eq "R3" ? 2.0 : 0.74}]
+            track $kind $y1 $x1 $xs $w
+            track $kind $y2 $xs $x2 $w
+            riser $kind $xs $y1 $y2 [expr {$kind eq "R3" ? 2.0 : 1.5}]
         }
         if {$kind eq "S"} {
             lappend taps($row2,$side) [list $node $x2 $y2]
@@ -415,14 +421,14 @@ pin VTOP m3 [expr {$x - 2.2}] [expr {$y - 0.25}] [expr {$x - 1.2}] [expr {$y + 0
 
 # VSS: the resistor ring joins the npn ring, left of the pair
 set vss_x 10.5
-rect m2 [expr {$vss_x - 0.25}] [lindex $npn_ring 3] [expr {$vss_x + 0.25}] [lindex $res_ring 1]
-via via1 $vss_x [lindex $npn_ring 3] 1 1
-via via1 $vss_x [lindex $res_ring 1] 1 1
+rect m2 [expr {$vss_x - 0.5}] [lindex $npn_ring 3] [expr {$vss_x + 0.5}] [lindex $res_ring 1]
+via via1 $vss_x [lindex $npn_ring 3]
+via via1 $vss_x [lindex $res_ring 1]
 
 # ---------------------------------------------------------------------------
 # ports
 
-pin VSS m2 [expr {$vss_x - 0.25}] 60.0 [expr {$vss_x + 0.25}] 61.0
+pin VSS m2 [expr {$vss_x - 0.5}] 60.0 [expr {$vss_x + 0.5}] 61.0
 pin VA m4 [expr {$va_x - 0.4}] 60.0 [expr {$va_x + 0.4}] 61.0
 pin TAIL m4 [expr {$tail_x - 0.4}] 60.0 [expr {$tail_x + 0.4}] 61.0
 pin OUTA m4 [expr {$outa_x - 0.4}] 60.0 [expr {$outa_x + 0.4}] 61.0
