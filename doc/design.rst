@@ -377,25 +377,49 @@ are outside stress_kept by the plan, and the datasheet lists them
 Layout
 ------
 
-The core is drawn by ``layout/ninvref_core.tcl``, one Magic script that
+The core is drawn by ``layout/ninvref_core.tcl``, a Magic script that uses
+the shared drawing procedures of ``layout/draw.tcl`` and that
 ``make layout`` runs into ``build/layout/ninvref_core.gds``. The picture is
 ``doc/ninvref_core_layout.png`` (``make layout-png``).
 
 .. image:: ninvref_core_layout.png
 
-The cell is 92.7 by 136.0 um. The 81 rppd units (R3, R2base and the 32
+The cell is 95.6 by 142.9 um. The 81 rppd units (R3, R2base and the 32
 steps) lie on top in three rows of 27, spread through each other so that
 R2/R3 tracks across the array, with a dummy at each row end. The input pair
-sits below them in four rows of four three-finger devices, AABB, BBAA, AABB
-and BBAA, with a dummy finger at each row end, in one n-well tied to TAIL.
-Both sides have their centroid at the middle, and every row and column holds
-two devices of each side. We chose AABB over ABBA because neighbouring devices
-share a drain diffusion, and ABBA would leave a dummy between OUTA and TAIL.
-The npn13G2 units are the kit's own cells, abutted in an 8 by 5 grid at the
-bottom. Q2's sixteen units fill the inner 6 by 3, with Q1's two units at its
-centre, and a ring of 22 dummies (every terminal on VSS) surrounds them. Q3
-sits beside the array. Substrate tie rings surround the resistor and bipolar
+sits below them in four rows of four three-finger devices, AABB, BBAA, BBAA
+and AABB, with a dummy finger at each row end, in one n-well tied to TAIL.
+Both sides have their centroid at the middle, so every linear gradient
+cancels, and the mirrored middle rows cancel a gradient in x times y as well.
+We chose AABB over ABBA because neighbouring devices share a drain diffusion,
+and ABBA would leave a dummy between OUTA and TAIL. The npn13G2 units are the
+kit's own cells in an 8 by 5 grid at the bottom. Q2's sixteen units fill the
+inner 6 by 3, with Q1's two units at its centre, and a ring of 22 dummies
+(every terminal on VSS) surrounds them. Q3 sits beside the array.
+
+The kit's npn13G2 cell brings its own p+ ring without a contact, and the
+rings of neighbouring units stay 0.4 um apart, so they do not merge. Every
+ring gets a row of substrate contacts down the middle of each of its four
+bars, and Metal1 across the gaps joins them into one VSS mesh. The farthest
+N+ of the core then lies 1.73 um from a contacted tie, against LU.b's 20 um
+(the rule script's regions, on the layout of commit 0bc0c72). Substrate tie rings also surround the resistor and bipolar
 arrays.
+
+VREF depends on R2/R3, so the wiring along the strings is drawn to put the
+same metal on every unit. Then metal's temperature coefficient (about
+3500 ppm/K) cancels in the ratio as the rppd's does. Each unit's head joins
+its string's track through a Metal2 stub as wide as the head. R2base and the
+steps hop one to four units along a row on Metal3 tracks of 0.4 and 0.5 um
+with 8 via2 cuts at each head. R3 hops nine units, about 26 um, so it runs on
+a 2 um Metal4 track with 16 via2 and 16 via3 cuts at each head, which gives
+its hops about the same resistance. Each string has its own track in the
+channel above and below a row, and R2base and the steps swap places from
+row to row, so that their wires round the row ends on one layer without
+crossing. No metal crosses a resistor body. The 32 taps leave on Metal5 along
+the channels to the array's right edge, where the top level reaches them. VB
+and VTOP are labelled at the heads where the mirror's current enters R3 and
+the steps. A 4 um Metal4 strap takes NQ2 from the end of R3 down to Q2's
+Metal3 tracks.
 
 ``signoff/ninvref_core.toml`` signs the core off alone: the kit's DRC deck, LVS
 against the schematic, extraction (capacitance only) and one row,
@@ -406,7 +430,32 @@ cuts the NQ2 tracks one column short, which LVS catches.
 ``tools/check_rules.py`` measures two of the kit's rules ourselves on the
 built GDS (``make check-rules``): LU.b, every part of an N+ area outside an
 n-well within 20 um of a contacted substrate tie, and the wide-line spacing of
-Metal1 to Metal5 and TopMetal2.
+Metal1 to Metal5 and TopMetal2. It also counts the resistor bodies (PolyRes)
+that any metal covers, which must be 0.
+
+Resistance of the string wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sign-off extracts capacitance only, so the metal in the strings is measured
+apart, outside CI, by ``make core-rc``. It copies the core's configuration
+into ``build/core_rc`` with ``parasitics = "rc"`` on the cell, runs
+``signoff extract`` on the copy and reads the netlist with
+``tools/core_rc.py``. For each string the tool walks the units from VB, or
+from TAP0, and takes the resistance of the wiring between each pair of
+neighbouring units. It subtracts the rppd heads' own contacts (6 poly
+contacts and 5 via1 cuts a head in Magic's figures, 4.3 Ohm), because the
+kit's model already holds the head resistance. The ends count where they
+carry the string's current into a node that sets VREF: VB into R3, and half
+of the hop at TAP0 for R2base and for the steps. VTOP's wire does not count,
+as no tap lies above it. Magic gives the nets of an npn13G2 no wire
+resistance, so the ends at NQ2 and NQ3 are not in the extraction, and the
+tool says so. Each string's metal must stay at most 0.5 % of its resistor
+(the kit's rppd at tt, 1201.5 Ohm for a 9 um unit), and the metal per unit
+of R3, R2base and the steps must agree within 10 %, so that the ratio's metal
+share differs by at most 0.05 %. The same target then runs the tc bench at tt
+on ``signoff/ninvref.toml`` with the core extracted the same way.
+
+
 
 Trim register
 -------------

@@ -8,7 +8,8 @@ fix column says, and no limit was eased. A second reading of the plan added
 R12 to R14, again by hand. R15 to R23 come from rerunning the first landing
 at its corners and in mismatch, and C1 to C3 from one reviewer who had no part
 in the design and read only the requirements and the changed plan of R20 (the
-grounded compensation) and of the larger input pair. The last column names the row, bench or run that
+grounded compensation) and of the larger input pair. R28 to R31 come from a
+resistive extraction and a reading of the drawn core after sign-off. The last column names the row, bench or run that
 covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
 locked limits it includes.
 
@@ -240,3 +241,41 @@ locked limits it includes.
        to 0.15 MHz with over 90 degrees, and the brown-out bench also reports
        the time until VREF is back within 1 %.
      - phase_margin; brownout_recover (own row)
+   * - R28
+     - A resistive extraction of the core put 296.5 Ohm of metal inside R3
+       (2.75 %), 1145.5 Ohm in R2base and 937 Ohm in the steps. The via
+       procedure drew one cut at 248 via2, 43 via1 and 13 via3 sites, and the
+       strings ran on 0.5 um tracks. On that netlist untrimmed VREF moved from
+       -0.47 to -2.90 mV and the trim code from 0 to 1 at tt, and metal's
+       3500 ppm/K would add about 8 ppm/C.
+     - serious
+     - Vias are sized from the cuts wanted, and no single-cut site is left.
+       R3 runs on a 2 um Metal4 track with 16 cuts a via at each head,
+       R2base and the steps on Metal3 with 8, and the widths give each string
+       about the same metal per unit.
+     - make core-rc (tools/core_rc.py, tests/test_core_rc.py): each string at
+       most 0.5 %, metal per unit within 10 %, and its tc run at tt
+   * - R29
+     - The 41 npn13G2 p+ rings stayed 0.4 um apart with no contact, though a
+       comment said they merge, and an inner collector's N+ lay 17.87 um from
+       the nearest contacted tie against LU.b's 20 um.
+     - serious
+     - A contact row down every ring bar, joined across the gaps by Metal1
+       into one VSS mesh. The farthest N+ now lies 1.73 um from a tie.
+     - LU.b in make check-rules and the kit's DRC deck; LVS of the core
+   * - R30
+     - The Metal4 VB strap (x 71.25 to 72.05 um, y 40.8 to 134.4 um) crossed
+       R2base unit 2 and the steps RS_20 and RS_24, and coupled 4.35 fF into
+       the string against 0.24 fF for VA.
+     - serious
+     - No metal over a resistor body. VB reaches the pair by a riser beyond
+       the array, and the 32 taps leave on Metal5 along the channels to the
+       array's right edge.
+     - make check-rules: resistor bodies under metal, 0 (3 on the old
+       layout)
+   * - R31
+     - The pair's rows AABB, BBAA, AABB, BBAA cancel every linear gradient,
+       but not one in x times y.
+     - minor
+     - Rows AABB, BBAA, BBAA, AABB.
+     - LVS of the core, on the rows drawn by layout/ninvref_core.tcl

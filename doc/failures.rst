@@ -349,3 +349,43 @@ same devices in another order. The start-up case in make check (slow, 3.6 V,
 too small' in a Q2 unit at 600 us. The devices in the drawn files now come in
 the order of the label-grid ones, so the netlists are the same line for line,
 and tests/test_schematic_netlists.py holds that order.
+
+Single via cuts along the resistor strings
+------------------------------------------
+
+The layout script's via procedure painted the area it was given, 0.6 um or
+less a side, and Magic fits one 0.19 um cut at a 0.41 um pitch into that.
+A resistive extraction then found 31.5 Ohm a hop inside R3 and 2.75 % of R3
+in metal. The procedure now takes the number of cuts a side and sizes the
+area from it (0.48 um pitch once both sides reach 1.42 um), and every head,
+track and strap junction has an array.
+
+npn13G2 rings that did not merge
+--------------------------------
+
+The kit's npn13G2 cell ends its p+ ring 0.2 um inside its pSD, so cells that
+abut at the pSD edge leave 0.4 um between rings, and the rings carry no
+contact. Each ring now gets a contact row on every bar, with Metal1 across
+the gaps. Magic reports 'parent and child disagree on CIF' for PSD at each
+row, as the rows' own pSD overlaps the kit cell's; the written GDS passes the
+kit's DRC deck and LVS.
+
+VB strap lost in the redraw
+---------------------------
+
+After the strings were rewired, LVS found two gate nets of the pair with one
+device each. The Metal4 VB strap over the pair had been drawn as part of the
+old wire from R3, which the redraw removed. The strap is now drawn with the
+pair's other straps, and VB reaches it from a riser beside the rppd array.
+
+Head contacts read as string metal
+----------------------------------
+
+The first reading of the resistive extraction gave about 12.5 Ohm a hop.
+Each hop between two extracted rppd terminals also held both heads' poly
+contacts and via1 cuts, 4.3 Ohm a head in Magic's figures, which the kit's
+model already holds as rzspec. tools/core_rc.py takes them off.
+Magic also gives the nets of an npn13G2 no wire resistance, so the ends of
+R3 at NQ2 and of R2base at NQ3 are not in the extraction, and the tool
+reports them as such rather than as zero.
+

@@ -32,7 +32,7 @@ set q3_y [expr {$npn_y0 + 2*$npn_dy}]
 set npn_ring [list [expr {$q3_x - 4.35}] [expr {$npn_y0 - 4.33}] \
     [expr {$npn_x0 + 7*$npn_dx + 4.35}] [expr {$npn_y0 + 4*$npn_dy + 4.78}]]
 
-# contact rows down the middle of the 0.5 um ring bars, Metal1 across the gaps
+# a contact row down the middle of each 0.5 um ring bar
 proc tie_unit {x y} {
     foreach {x1 y1 x2 y2} {-3.05 -3.03 -2.75 3.48  2.75 -3.03 3.05 3.48
                            -3.05 -3.03 3.05 -2.73  -3.05 3.18 3.05 3.48} {
