@@ -105,8 +105,8 @@ for {set col -1} {$col < 8} {incr col} {
 set nq2_x $npn_x0
 for {set row 1} {$row < 4} {incr row} {
     set y [expr {$npn_y0 + $row*$npn_dy}]
-    rect m3 [expr {$nq2_x - 2.0}] [expr {$y - 3.0}] [expr {$npn_x0 + 6*$npn_dx + 2.07}] [expr {$y - 0.43}]
-    via via3 $nq2_x [expr {$y - 1.715}] 4 3
+    rect m3 [expr {$nq2_x - 4.5}] [expr {$y - 3.0}] [expr {$npn_x0 + 6*$npn_dx + 2.07}] [expr {$y - 0.43}]
+    via via3 [expr {$nq2_x - 1.0}] [expr {$y - 1.715}] 7 3
 }
 
 # ---------------------------------------------------------------------------
@@ -252,9 +252,10 @@ set length(R2B) [concat 6.5 [lrepeat 39 9]]
 set length(S) [lrepeat 32 8.35]
 
 # VREF follows R2/R3, so each string must carry the same metal per unit.
-# R2base and the steps hop 2 to 4 units on Metal3, R3 hops 9 units on Metal4,
+# R2base and the steps hop 1 to 4 units on Metal3, R3 hops 9 units on Metal4,
 # and the widths give every hop about the same squares. An R3 head has 16
-# via2 and 16 via3 cuts in series, the others 8 via2 cuts.
+# via2 and 20 via3 cuts in series, the others 8 via2 cuts. R3's extra via3
+# cuts stand for its long wire down to Q2, which the extraction leaves out.
 set track_layer {R3 m4 R2B m3 S m3}
 set track_width {R3 2.0 R2B 0.4 S 0.5}
 
@@ -304,7 +305,7 @@ proc head {kind unit node} {
     rect m2 [expr {$x - 0.93}] [expr {min($yh, $yt)}] [expr {$x + 0.93}] [expr {max($yh, $yt)}]
     if {$kind eq "R3"} {
         via via2 $x $yt 4 4
-        via via3 $x $yt 4 4
+        via via3 $x $yt 5 4
     } else {
         via via2 $x $yt 4 2
     }
@@ -402,10 +403,10 @@ rect m4 [expr {$vb_riser - 0.5}] [expr {$gate_y(4) - 0.37}] [expr {$vb_riser + 0
 rect m3 [expr {$pair_x + 37.0}] [expr {$gate_y(4) - 0.57}] [expr {$vb_riser + 0.37}] [expr {$gate_y(4) + 0.57}]
 via via3 $vb_riser $gate_y(4)
 
-# NQ2: from R3's last head along the bottom channel, down a 4 um Metal4 strap
+# NQ2: from R3's last head along the bottom channel, down an 8 um Metal4 strap
 lassign $end(R3) row x y
 track R3 $y $x $nq2_x
-rect m4 [expr {$nq2_x - 2.0}] [expr {$npn_y0 + $npn_dy - 3.0}] [expr {$nq2_x + 2.0}] [expr {$y + 1.0}]
+rect m4 [expr {$nq2_x - 5.0}] [expr {$npn_y0 + $npn_dy - 3.0}] [expr {$nq2_x + 3.0}] [expr {$y + 1.0}]
 
 # NQ3: down the left side beyond the dummies to Q3
 set nq3_x 6.6
