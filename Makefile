@@ -137,4 +137,4 @@ core-rc: netlists layout
 	cp build/extracted/ninvref_core.spice build/core_rc/ninvref_core.spice
 	signoff extract signoff/ninvref_core.toml
 	python3 tools/core_rc.py build/core_rc/ninvref_core.spice; status=$$?; \
-	  signoff sim build/core_rc/ninvref.toml tc --corner tt --out build/core_rc/tc || status=1; exit $$status
+	  signoff sim build/core_rc/ninvref.toml tc --corner tt --samples 0 -j 1 --out build/core_rc/tc || status=1; exit $$status
