@@ -411,15 +411,16 @@ same metal on every unit. Then metal's temperature coefficient (about
 its string's track through a Metal2 stub as wide as the head. R2base and the
 steps hop one to four units along a row on Metal3 tracks of 0.4 and 0.5 um
 with 8 via2 cuts at each head. R3 hops nine units, about 26 um, so it runs on
-a 2 um Metal4 track with 16 via2 and 16 via3 cuts at each head, which gives
-its hops about the same resistance. Each string has its own track in the
+a 2 um Metal4 track with 16 via2 and 20 via3 cuts at each head, which gives
+its hops about the same resistance. The extra via3 cuts make up for R3's wire
+down to Q2, which the resistive extraction leaves out (see below). Each string has its own track in the
 channel above and below a row, and R2base and the steps swap places from
 row to row, so that their wires round the row ends on one layer without
 crossing. No metal crosses a resistor body. The 32 taps leave on Metal5 along
 the channels to the array's right edge, where the top level reaches them. VB
 and VTOP are labelled at the heads where the mirror's current enters R3 and
-the steps. A 4 um Metal4 strap takes NQ2 from the end of R3 down to Q2's
-Metal3 tracks.
+the steps. An 8 um Metal4 strap takes NQ2 from the end of R3 down to Q2's
+Metal3 tracks, and a 1.8 um Metal3 wire takes NQ3 down the left side to Q3.
 
 ``signoff/ninvref_core.toml`` signs the core off alone: the kit's DRC deck, LVS
 against the schematic, extraction (capacitance only) and one row,
@@ -452,8 +453,57 @@ resistance, so the ends at NQ2 and NQ3 are not in the extraction, and the
 tool says so. Each string's metal must stay at most 0.5 % of its resistor
 (the kit's rppd at tt, 1201.5 Ohm for a 9 um unit), and the metal per unit
 of R3, R2base and the steps must agree within 10 %, so that the ratio's metal
-share differs by at most 0.05 %. The same target then runs the tc bench at tt
-on ``signoff/ninvref.toml`` with the core extracted the same way.
+share differs by at most 0.05 %. The same target then runs the tc bench at tt,
+without samples, on ``signoff/ninvref.toml`` with the core extracted the same
+way.
+
+``make core-rc`` on commit cc19c90 (layout of d46ced6) gave these figures. A
+hop is the wiring between two neighbouring units, heads taken off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - string
+     - units
+     - hop, least / mean / largest
+     - counted ends
+     - metal
+     - per unit
+     - share of the string
+   * - R3
+     - 9
+     - 3.57 / 3.86 / 4.82 Ohm
+     - VB 1.28 Ohm
+     - 32.2 Ohm
+     - 3.57 Ohm
+     - 0.297 %
+   * - R2base
+     - 40
+     - 2.87 / 3.69 / 5.89 Ohm
+     - half of TAP0's hop, 1.90 Ohm
+     - 145.9 Ohm
+     - 3.65 Ohm
+     - 0.306 %
+   * - steps
+     - 32
+     - 3.32 / 3.84 / 5.41 Ohm
+     - half of TAP0's hop, 1.90 Ohm
+     - 121.0 Ohm
+     - 3.78 Ohm
+     - 0.339 %
+
+The metal per unit agrees within 5.9 %. The longest hops are those that
+change rows. Reckoned by hand from Magic's sheet and cut figures, and not
+extracted, R3's wire to Q2 (the last head's vias, the 8 um strap and Q2's
+tracks and vias) is about 3 Ohm, which would take R3 to about 3.9 Ohm a unit,
+still within 7 % of the others. On the same netlist the tc bench at tt gave
+an untrimmed VREF of -0.55 mV from the target at 3.3 V (-0.47 mV on the
+capacitance-only extraction and -2.90 mV on the resistive extraction of the
+old wiring, as the design review read them), trim code 0, and a box
+coefficient of 12.48 ppm/C (13.38 ppm/C at 2.3 V). Magic's wire resistors
+carry no temperature coefficient, so this run shows the metal's offset, not
+its slope. The slope cancels to the extent that the per-unit metal matches.
+The run took 2.5 minutes.
 
 
 

@@ -250,9 +250,9 @@ locked limits it includes.
        3500 ppm/K would add about 8 ppm/C.
      - serious
      - Vias are sized from the cuts wanted, and no single-cut site is left.
-       R3 runs on a 2 um Metal4 track with 16 cuts a via at each head,
-       R2base and the steps on Metal3 with 8, and the widths give each string
-       about the same metal per unit.
+       R3 runs on a 2 um Metal4 track with 16 via2 and 20 via3 cuts at each
+       head, R2base and the steps on Metal3 with 8 via2 cuts, and the widths
+       give each string about the same metal per unit.
      - make core-rc (tools/core_rc.py, tests/test_core_rc.py): each string at
        most 0.5 %, metal per unit within 10 %, and its tc run at tt
    * - R29
