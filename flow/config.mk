@@ -32,5 +32,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # filler cells only, no decap
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# The platform's density fill (its fill.json). It adds Metal2 to TopMetal2 shapes
+# only, so Activ, GatPoly and Metal1 to Metal5 density stay short on a 95 um
+# block and are left to the chip's fill.
+export USE_FILL = 1
+
 # slack of each corner on its own, after extraction
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
