@@ -4,8 +4,8 @@
 Usage: run.py [--model FILE] [FOLDER]
 
 The self-checking testbench drives the register and the real-number model
-(model/ninvref_model.sv unless --model names another), the reset test the
-register alone. FOLDER defaults to $SIGNOFF_DIR, else build/logic. Prints
+(model/ninvref_model.sv unless --model names another) with its committed
+parameter file, the reset test the register alone. FOLDER defaults to $SIGNOFF_DIR, else build/logic. Prints
 failures and unknown_outputs, each summed over both views, and exits
 non-zero, printing no figure, when a tool or file is missing, a simulation
 stops, or its output lacks or garbles a line that a figure needs.
@@ -19,11 +19,13 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 HERE = os.path.join(ROOT, "benches", "logic")
 RTL = os.path.join(ROOT, "rtl", "ninvref_trimreg.sv")
+MODEL_FIT = os.path.join(ROOT, "model", "ninvref_model_fit.svh")
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 KIT_VERILOG = [os.path.join(STDCELL, "sg13g2_stdcell.v"), os.path.join(STDCELL, "sg13g2_udp.v")]
 # The testbench makes about 650 checks when it runs to its end; one that stops early makes fewer.
 LEAST_CHECKS = 600
-RESET_SAMPLES = 3
+# the reset test watches TRIM from just after reset is asserted to its end
+RESET_WATCH_NS = 134
 SECONDS = 300
 # Icarus 12 leaves the delayed signals of the kit's timing checks undriven, so every
 # flip-flop of the gate-level netlist stays unknown; 13 makes them copies.
@@ -59,11 +61,11 @@ def bench_figures(text):
 
 
 def reset_figures(text):
-    found = counts(text, ("samples", "unknown_outputs"), "trimreg_reset_tb done")
-    if found["samples"] != RESET_SAMPLES:
-        raise BenchError(f"the reset test took {found['samples']} samples, expected {RESET_SAMPLES}")
-    if found["unknown_outputs"] > 5 * found["samples"]:
-        raise BenchError("more unknown bits than the samples hold")
+    found = counts(text, ("watched_ns", "changes", "unknown_outputs"), "trimreg_reset_tb done")
+    if found["watched_ns"] != RESET_WATCH_NS:
+        raise BenchError(f"the reset test watched TRIM for {found['watched_ns']} ns, expected {RESET_WATCH_NS}")
+    if found["unknown_outputs"] > 5 * (found["changes"] + 1):
+        raise BenchError("more unknown bits than the watched values hold")
     return found
 
 
@@ -79,10 +81,10 @@ def run(command, log):
     return done.stdout
 
 
-def simulate(folder, name, sources, extra=()):
+def simulate(folder, name, sources, extra=(), plusargs=()):
     image = os.path.join(folder, f"{name}.vvp")
     run(["iverilog", "-g2012", *extra, "-o", image, *sources], os.path.join(folder, f"{name}.compile.log"))
-    return run(["vvp", "-n", image], os.path.join(folder, f"{name}.log"))
+    return run(["vvp", "-n", image, *plusargs], os.path.join(folder, f"{name}.log"))
 
 
 def main(argv):
@@ -103,7 +105,7 @@ def main(argv):
         version = re.search(r"version (\d+)\.", run(["iverilog", "-V"], os.path.join(folder, "iverilog.log")))
         if not version or int(version[1]) < ICARUS_LEAST:
             raise BenchError(f"Icarus {version[1] if version else '(unknown)'} is too old, {ICARUS_LEAST} or later is needed")
-        for path in (RTL, model, *KIT_VERILOG):
+        for path in (RTL, model, MODEL_FIT, *KIT_VERILOG):
             if not os.path.isfile(path):
                 raise BenchError(f"{path}: missing")
         gates = os.path.join(folder, "ninvref_trimreg_gates.v")
@@ -114,7 +116,9 @@ def main(argv):
         views = {"rtl": ([RTL], ()), "gates": ([gates, *KIT_VERILOG], ("-gno-specify",))}
         figures = {}
         for view, (sources, extra) in views.items():
-            text = simulate(folder, f"bench_{view}", [os.path.join(HERE, "trimreg_tb.sv"), *sources, model], extra)
+            includes = ("-I", os.path.dirname(model), "-I", os.path.dirname(MODEL_FIT))
+            text = simulate(folder, f"bench_{view}", [os.path.join(HERE, "trimreg_tb.sv"), *sources, model],
+                            (*extra, *includes))
             figures[f"failures_{view}"] = bench_figures(text)["failures"]
             text = simulate(folder, f"reset_{view}", [os.path.join(HERE, "trimreg_reset_tb.sv"), *sources], extra)
             figures[f"unknown_outputs_{view}"] = reset_figures(text)["unknown_outputs"]
