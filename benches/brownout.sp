@@ -35,6 +35,9 @@ let dip = 0
 let back = 0
 let case = 0
 let rise = 0
+let vref_dc = 0
+let settled_dev = 0
+let worst_settled_dev = 0
 op
 let supply = v(row_supply)
 let level = v(row_level)
@@ -50,6 +53,14 @@ foreach code -16 15
     let value = level * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
     alter vtrim$&bit dc = $&value
     let bit = bit + 1
+  end
+  * the conducting state at this code, which the settled value of each run must meet
+  op
+  let vref_dc = v(vref)
+  destroy all
+  if vref_dc < 0.9 or vref_dc > 1.2
+    echo "brownout: the DC solution at code $code is not conducting (VREF $&vref_dc V)"
+    quit 1
   end
   foreach dip 0.8 1.5
     foreach back 100n 1u
@@ -85,9 +96,13 @@ foreach code -16 15
         let recover_us = 0
       end
       let final_pct = 100 * abs(final / settled - 1)
+      let settled_dev = 100 * abs(settled / vref_dc - 1)
+      if settled_dev > worst_settled_dev
+        let worst_settled_dev = settled_dev
+      end
       let case = case + 1
       echo "peak_pct_$&case = $&peak_pct"
-      echo "brownout case $&case: code $code, dip $dip V, return $back, peak $&peak V, settled $&settled V, end $&final V, back within 1 % after $&recover_us us"
+      echo "brownout case $&case: code $code, dip $dip V, return $back, peak $&peak V, settled $&settled V (DC $&vref_dc V), end $&final V, back within 1 % after $&recover_us us"
       * a reference that stays down after the dip gives a small peak, so it fails here
       if final_pct > 1
         echo "brownout: VREF ends $&final_pct % away from its settled value (code $code, dip $dip V, return $back)"
@@ -115,5 +130,6 @@ end
 echo "peak_pct = $&worst"
 echo "max_vce_v = $&worst_vce"
 echo "recover_us = $&worst_recover"
+echo "settled_dev_pct = $&worst_settled_dev"
 .endc
 .end
