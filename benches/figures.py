@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the ninvref benches, from the tables their decks write.
 
-Usage: figures.py trim|tc|line|settle|stress [RUN_FOLDER]
+Usage: figures.py trim|tc|line|settle|stress|meter [RUN_FOLDER]
 
 The folder defaults to $SIGNOFF_DIR. Each deck writes whitespace-separated
 tables there; this script prints the figures as "name = value" and exits
@@ -169,6 +169,35 @@ def run_trim(folder):
     rows = read_table(os.path.join(folder, "trim_walk.txt"), 2)
     table = walk_table([row[0] for row in rows], [row[1] for row in rows], *walk[0])
     return trim_figures(table, target)
+
+
+def meter_figures(free, loaded, target):
+    """The same walk read without and with a meter on VREF, each a table of VREF
+    by code. reading_error_mv is the meter's error on V0, the code 0 reading
+    that a tester trims from, and worst_reading_error_mv the largest over every
+    code; code_shift is how far the trimmed code moves."""
+    free_trim = trim_figures(free, target)
+    loaded_trim = trim_figures(loaded, target)
+    errors = [abs(loaded[code] - free[code]) for code in CODES]
+    return {
+        "reading_error_mv": 1e3 * abs(loaded[0] - free[0]),
+        "worst_reading_error_mv": 1e3 * max(errors),
+        "code_shift": abs(loaded_trim["code"] - free_trim["code"]),
+        "free_v0_mv": 1e3 * free[0],
+        "loaded_v0_mv": 1e3 * loaded[0],
+    }
+
+
+def run_meter(folder):
+    target = 1e-3 * read_value(os.path.join(folder, "target.txt"))
+    walk = read_table(os.path.join(folder, "walk.txt"), 2)
+    if len(walk) != 1:
+        raise BenchError("walk.txt: expected one line of settling time and slot")
+    tables = []
+    for name in ("meter_free.txt", "meter_loaded.txt"):
+        rows = read_table(os.path.join(folder, name), 2)
+        tables.append(walk_table([row[0] for row in rows], [row[1] for row in rows], *walk[0]))
+    return meter_figures(tables[0], tables[1], target)
 
 
 def run_tc(folder):
@@ -395,7 +424,8 @@ def run_stress(folder, kept_blocks=KEPT_BLOCKS):
     return figures
 
 
-COMMANDS = {"trim": run_trim, "tc": run_tc, "line": run_line, "settle": run_settle, "stress": run_stress}
+COMMANDS = {"trim": run_trim, "tc": run_tc, "line": run_line, "settle": run_settle, "stress": run_stress,
+            "meter": run_meter}
 
 
 def main(argv):

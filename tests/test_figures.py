@@ -407,3 +407,45 @@ def test_run_settle_reports_final_distance(tmp_path):
     result = figures.run_settle(str(tmp_path))
     assert result["final_dev_pct"] == pytest.approx(0.25, abs=1e-6)
     assert result["settle_us"] == pytest.approx(40 - 10 * 2.3 / 3.3, abs=1e-3)
+
+
+def test_meter_known_answer():
+    # a 1.2 GOhm meter behind 100 kOhm reads VREF low by VREF / 12001
+    free = linear_trim(1.04, 0.0057)
+    loaded = {code: value * 12000 / 12001 for code, value in free.items()}
+    result = figures.meter_figures(free, loaded, 1.0429)
+    assert result["reading_error_mv"] == pytest.approx(1e3 * 1.04 / 12001, rel=1e-6)
+    assert result["worst_reading_error_mv"] == pytest.approx(1e3 * free[15] / 12001, rel=1e-6)
+    assert result["code_shift"] == 0
+
+
+def test_meter_sees_a_10_megohm_meter_move_the_trim():
+    # 10 MOhm behind 100 kOhm reads about 10 mV low, nearly two steps
+    free = linear_trim(1.0429, 0.0057)
+    loaded = {code: value * 100 / 101 for code, value in free.items()}
+    result = figures.meter_figures(free, loaded, 1.0429)
+    assert result["reading_error_mv"] == pytest.approx(1e3 * 1.0429 / 101, rel=1e-6)
+    assert result["code_shift"] == 2
+
+
+def test_meter_worst_code_in_either_order():
+    free = linear_trim(1.04, 0.0057)
+    for near, far in ((-16, 15), (15, -16)):
+        loaded = dict(free)
+        loaded[near] -= 0.0002
+        loaded[far] -= 0.0005
+        assert figures.meter_figures(free, loaded, 1.0429)["worst_reading_error_mv"] == pytest.approx(0.5)
+
+
+def test_run_meter_from_files(tmp_path):
+    free = linear_trim(1.04, 0.0057)
+    loaded = {code: value - 0.00008 for code, value in free.items()}
+    write(tmp_path, "target.txt", "1042.9\n")
+    write(tmp_path, "walk.txt", "3e-05 1e-05\n")
+    for name, table in (("meter_free.txt", free), ("meter_loaded.txt", loaded)):
+        times, values = staircase(table)
+        write(tmp_path, name, "".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values)))
+    assert figures.run_meter(str(tmp_path))["reading_error_mv"] == pytest.approx(0.08, abs=1e-6)
+    os.remove(os.path.join(tmp_path, "meter_loaded.txt"))
+    with pytest.raises(figures.BenchError):
+        figures.run_meter(str(tmp_path))
