@@ -114,6 +114,16 @@ flow:
 	flow/run.sh build/flow
 	python3 flow/read_reports.py build/flow
 
+# The model's committed parameter file, from the model bench at tt. The bench's own
+# row on the committed file fails while the file is stale, so its exit status is
+# left aside here and the copy fails only when the bench wrote no file.
+MODEL_FIT := model/ninvref_model_fit.svh
+.PHONY: model-params
+model-params: netlists layout
+	rm -rf build/model_params
+	-signoff sim signoff/ninvref.toml model --corner tt --out build/model_params
+	cp build/model_params/spec/model/tt/generated/ninvref_model_fit.svh $(MODEL_FIT)
+
 # the model over every code, temperature and supply at tt, slow and fast, with the
 # parameters that the model bench fits at each corner in the same run; run by hand,
 # never in CI, and recorded in doc/sweeps.rst

@@ -14,7 +14,8 @@ import model_fit  # noqa: E402
 KNOWN = {
     "vg0_v": 1.10, "vbe0_v": 0.71, "xti": 3.5, "nf": 1.02, "tnf_per_k": 1.6e-4,
     "r2base_over_r3": 4.4, "rstep_over_r3": 0.103, "line": 2e-4, "line_tc_per_k": 1e-6,
-    "shifter_on_v": 0.6, "startup_threshold_v": 1.6, "startup_delay_s": 2e-6, "startup_tau_s": 1.5e-6,
+    "vddd_on_v": 0.6, "vddd_off_v": 0.5, "startup_threshold_v": 1.6, "stop_threshold_v": 1.3,
+    "startup_delay_s": 2e-6, "startup_tau_s": 1.5e-6,
 }
 TAU_NS = 1500.0
 DELAY_NS = 2000.0
@@ -41,10 +42,40 @@ def test_vref_at_27c_code_0_by_hand(tmp_path):
     assert run(tmp_path, [(SETTLED_NS, 27.0, 3.3, 1.2, 0)], step_ns=TAU_NS / 4)[0] == pytest.approx(expected, abs=1e-7)
 
 
-def test_defaults_give_the_plan_reference(tmp_path):
+def test_committed_file_gives_a_working_reference(tmp_path):
     icarus.write_parameters(str(tmp_path), {}, 500.0)
     value = icarus.run_points(str(tmp_path), [(400000.0, 27.0, 3.3, 1.2, 0)])[0]
     assert 1.03 < value < 1.05
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / icarus.FIT_NAME
+    path.write_text(icarus.parameter_file(KNOWN, "known parameters"))
+    assert icarus.committed_figures(str(path)) == pytest.approx(KNOWN, rel=1e-12)
+
+
+def test_parameter_file_needs_every_parameter(tmp_path):
+    with pytest.raises(icarus.ModelError):
+        icarus.parameter_file({name: value for name, value in KNOWN.items() if name != "vddd_off_v"}, "")
+    path = tmp_path / icarus.FIT_NAME
+    text = icarus.parameter_file(KNOWN, "known parameters")
+    path.write_text("\n".join(line for line in text.splitlines() if "VSTOP" not in line))
+    with pytest.raises(icarus.ModelError):
+        icarus.read_parameter_file(str(path))
+    path.write_text(text.replace("VSTOP = 1.3,", "VSTOP = 1.3.1,"))
+    with pytest.raises(icarus.ModelError):
+        icarus.read_parameter_file(str(path))
+
+
+def test_model_takes_the_given_parameter_file(tmp_path):
+    # a file with R2base one step higher moves VREF by one step
+    shipped = tmp_path / "shipped"
+    shipped.mkdir()
+    moved = dict(KNOWN, r2base_over_r3=KNOWN["r2base_over_r3"] + KNOWN["rstep_over_r3"])
+    (shipped / icarus.FIT_NAME).write_text(icarus.parameter_file(moved, "moved"))
+    icarus.write_parameters(str(tmp_path), {}, TAU_NS / 4)
+    value = icarus.run_points(str(tmp_path), [(SETTLED_NS, 27.0, 3.3, 1.2, 0)], str(shipped))[0]
+    assert value == pytest.approx(model_fit.model_vref(KNOWN, 27.0, 3.3, 1), abs=1e-7)
 
 
 def test_steps_rise_by_one_ptat_step(tmp_path):
@@ -55,21 +86,43 @@ def test_steps_rise_by_one_ptat_step(tmp_path):
         assert high - low == pytest.approx(step, rel=1e-6)
 
 
-def test_code_reads_zero_without_vddd(tmp_path):
+def test_code_reads_zero_until_vddd_is_good(tmp_path):
     points = [(SETTLED_NS, 27.0, 3.3, 1.2, 0), (SETTLED_NS, 27.0, 3.3, 0.0, 7),
-              (SETTLED_NS, 27.0, 3.3, 0.5, -16), (SETTLED_NS, 27.0, 3.3, 1.2, 7)]
-    middle, absent, low, loaded = run(tmp_path, points, step_ns=TAU_NS / 4)
+              (SETTLED_NS, 27.0, 3.3, 0.55, -16), (SETTLED_NS, 27.0, 3.3, 1.2, 7)]
+    middle, absent, below, loaded = run(tmp_path, points, step_ns=TAU_NS / 4)
     assert absent == pytest.approx(middle, abs=1e-9)
-    assert low == pytest.approx(middle, abs=1e-9)
-    assert loaded > middle + 0.02
+    assert below == pytest.approx(middle, abs=1e-9)
+    assert loaded == pytest.approx(model_fit.model_vref(KNOWN, 27.0, 3.3, 7), abs=1e-7)
 
 
-def test_holds_zero_below_threshold(tmp_path):
-    points = [(SETTLED_NS, 27.0, 1.5, 1.2, 0), (SETTLED_NS, 27.0, 3.3, 1.2, 0), (1000.0, 27.0, 1.0, 1.2, 0)]
-    below, above, dipped = run(tmp_path, points)
+def test_vddd_good_has_hysteresis(tmp_path):
+    # up to 0.61 V takes the code; down to 0.55 V keeps it; 0.49 V drops it to code 0
+    points = [(SETTLED_NS, 27.0, 3.3, 0.61, 7), (SETTLED_NS, 27.0, 3.3, 0.55, 7),
+              (SETTLED_NS, 27.0, 3.3, 0.49, 7), (SETTLED_NS, 27.0, 3.3, 0.55, 7)]
+    taken, kept, dropped, still = run(tmp_path, points, step_ns=TAU_NS / 4)
+    coded = model_fit.model_vref(KNOWN, 27.0, 3.3, 7)
+    middle = model_fit.model_vref(KNOWN, 27.0, 3.3, 0)
+    assert taken == pytest.approx(coded, abs=1e-7)
+    assert kept == pytest.approx(coded, abs=1e-7)
+    assert dropped == pytest.approx(middle, abs=1e-7)
+    assert still == pytest.approx(middle, abs=1e-7)
+
+
+def test_start_and_stop_thresholds(tmp_path):
+    # 1.5 V from cold does not start it; once running, 1.5 V keeps it and 1.0 V stops it
+    points = [(SETTLED_NS, 27.0, 1.5, 1.2, 0), (SETTLED_NS, 27.0, 3.3, 1.2, 0), (SETTLED_NS, 27.0, 1.5, 1.2, 0),
+              (SETTLED_NS, 27.0, 1.0, 1.2, 0)]
+    below, above, held, stopped = run(tmp_path, points)
     assert below == 0.0
-    assert above > 1.0
-    assert dipped == 0.0
+    assert above == pytest.approx(model_fit.model_vref(KNOWN, 27.0, 3.3, 0), abs=1e-6)
+    assert held == pytest.approx(model_fit.model_vref(KNOWN, 27.0, 1.5, 0), abs=1e-6)
+    assert stopped < 1e-9
+
+
+def test_stopped_reference_decays_with_its_time_constant(tmp_path):
+    points = [(SETTLED_NS, 27.0, 3.3, 1.2, 0), (10.0 + TAU_NS, 27.0, 1.0, 1.2, 0)]
+    running, one_tau = run(tmp_path, points)
+    assert one_tau == pytest.approx(running * math.exp(-1), rel=0.01)
 
 
 def test_delay_then_first_order(tmp_path):
@@ -99,14 +152,15 @@ def test_missing_parameters_fail(tmp_path):
 
 
 def test_verilator_lint():
-    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--timing",
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--timing", "-I" + os.path.join(ROOT, "model"),
                              os.path.join(ROOT, "model", "ninvref_model.sv")], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_unknown_trim_bit_reads_nan(tmp_path):
     binary = str(tmp_path / "unknown.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model", "ninvref_model.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
+                    os.path.join(ROOT, "model", "ninvref_model.sv"),
                     os.path.join(ROOT, "tests", "cases", "model_unknown_tb.sv")], check=True)
     output = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True).stdout
     lines = {line.split()[0]: line.split()[1:] for line in output.splitlines() if line and not line.startswith("/")}

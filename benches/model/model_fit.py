@@ -137,6 +137,86 @@ def fit_startup(fast, slow, final, supply):
             "startup_tau_s": 0.5 * (tau_fast + tau_slow)}
 
 
+def crossing(levels, values, reference, tolerance, name):
+    """Sweep level at which values, read from the start of the sweep, first
+    lie more than tolerance (absolute) from reference, interpolated between
+    that point and the one before it where the distance equals tolerance."""
+    levels = np.asarray(levels, dtype=float)
+    distance = np.abs(np.asarray(values, dtype=float) - reference)
+    if len(levels) < 2 or len(levels) != len(distance):
+        raise FitError(f"{name}: the sweep needs two points or more, with a value each")
+    outside = np.nonzero(distance > tolerance)[0]
+    if outside.size == 0:
+        raise FitError(f"{name}: the sweep never leaves its band")
+    index = outside[0]
+    if index == 0:
+        raise FitError(f"{name}: the sweep starts outside its band")
+    fraction = (tolerance - distance[index - 1]) / (distance[index] - distance[index - 1])
+    return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
+
+
+def fit_stop(supplies, vref, tolerance=0.01):
+    """Stop threshold from VDD swept down from a running state: the supply at
+    which VREF first leaves tolerance (relative) of its value at the sweep's start."""
+    supplies = np.asarray(supplies, dtype=float)
+    if np.any(np.diff(supplies) >= 0):
+        raise FitError("the stop sweep must fall")
+    reference = float(vref[0])
+    return {"stop_threshold_v": crossing(supplies, vref, reference, tolerance * abs(reference), "stop sweep")}
+
+
+def fit_vddd(rise_levels, rise_vref, fall_levels, fall_vref):
+    """VDDD-good thresholds from VDDD swept up from 0 V and down again with a
+    nonzero code on the pins. VREF starts at code 0 and ends at the code; each
+    threshold is where VREF passes half way between the two for the last time
+    on the way up and for the first time on the way down."""
+    rise_levels = np.asarray(rise_levels, dtype=float)
+    fall_levels = np.asarray(fall_levels, dtype=float)
+    if np.any(np.diff(rise_levels) <= 0) or np.any(np.diff(fall_levels) >= 0):
+        raise FitError("the VDDD sweeps must rise and then fall")
+    zero, coded = float(rise_vref[0]), float(rise_vref[-1])
+    half = 0.5 * abs(coded - zero)
+    if half < 1e-3:
+        raise FitError("the code on the pins does not move VREF")
+    if abs(float(fall_vref[0]) - coded) > 0.2 * half or abs(float(fall_vref[-1]) - zero) > 0.2 * half:
+        raise FitError("the falling sweep does not run from the code back to code 0")
+    # the rising threshold read backwards from the top of the rise
+    rising = crossing(rise_levels[::-1], np.asarray(rise_vref, dtype=float)[::-1], coded, half, "VDDD rise")
+    falling = crossing(fall_levels, fall_vref, coded, half, "VDDD fall")
+    if falling > rising:
+        raise FitError(f"VDDD releases the code at {falling:.3f} V, above where it takes it ({rising:.3f} V)")
+    return {"vddd_on_v": rising, "vddd_off_v": falling}
+
+
+def band_disagreement(times, circuit, model, reference, tolerance=0.01):
+    """Longest stretch of a record over which exactly one of circuit and model
+    lies within tolerance (relative) of reference, and the time it starts.
+    A stretch runs from its first sample to the first sample after it, or to
+    the end of the record."""
+    times = np.asarray(times, dtype=float)
+    if len(times) < 2 or len(times) != len(circuit) or len(times) != len(model):
+        raise FitError("the records differ in length or are too short to compare")
+    if np.any(np.diff(times) < 0):
+        raise FitError("time does not increase")
+    band = tolerance * abs(reference)
+    inside_circuit = np.abs(np.asarray(circuit, dtype=float) - reference) <= band
+    inside_model = np.abs(np.asarray(model, dtype=float) - reference) <= band
+    differ = inside_circuit != inside_model
+    longest, start = 0.0, float(times[0])
+    index = 0
+    while index < len(times):
+        if not differ[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(times) and differ[index]:
+            index += 1
+        end = times[index] if index < len(times) else times[-1]
+        if end - times[first] > longest:
+            longest, start = float(end - times[first]), float(times[first])
+    return longest, start
+
+
 def model_vref(parameters, celsius, vdd, code):
     """The model's settled VREF, as model/ninvref_model.sv computes it (TAP code + 16)."""
     kelvin = celsius + CELSIUS_ZERO

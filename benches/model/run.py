@@ -21,6 +21,13 @@ SUPPLIES = (2.3, 3.3, 3.6)
 SWEEP_CODES = (-16, 0, 15)
 HOT = [25 + 5 * step for step in range(21)]
 COLD = [25 - 5 * step for step in range(14)]
+# held-out points, every one off the grid above
+HELD_SUPPLIES = (2.5, 2.9, 3.45)
+HELD_CODES = (-9, -1, 7, 12)
+HELD_HOT = [26.5 + 5 * step for step in range(20)]
+HELD_COLD = [26.5 - 5 * step for step in range(14)]
+# the dip deck's record: start-up, then VDD down to 1.5 V and to 0.8 V
+DIP_END = 140e-6
 # an ngspice line that voids a run
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no convergence",
                     re.IGNORECASE | re.MULTILINE)
@@ -31,7 +38,7 @@ class ModelBenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ModelBenchError(f"not set: {', '.join(missing)}")
@@ -43,9 +50,10 @@ def environment():
             raise ModelBenchError(f"{tool} is not on PATH")
     try:
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
-        raise ModelBenchError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number")
-    return os.environ["SIGNOFF_DIR"], vdd, vddd
+        raise ModelBenchError("SIGNOFF_VDD, SIGNOFF_VDDD or SIGNOFF_TEMP is not a number")
+    return os.environ["SIGNOFF_DIR"], vdd, vddd, temp
 
 
 def simulate(folder, deck):
@@ -136,15 +144,37 @@ def block_fit(folder):
     return parameters
 
 
-def shifter_fit(folder):
-    simulate(folder, "shifter.sp")
-    level = table(folder, "shifter_on.txt", 1, 1)[0][0]
-    if not 0 < level < 1.5:
-        raise ModelBenchError(f"shifter threshold {level:g} V is out of the swept range")
-    return {"shifter_on_v": level}
+def supply_fit(folder, vdd, vddd):
+    """Stop threshold from VDD falling, and the VDDD-good thresholds from VDDD rising and falling."""
+    simulate(folder, "supply.sp")
+    _, supply, level, start = table(folder, "supply_dc.txt", 4, 1)[0]
+    if abs(supply - vdd) > 1e-6 or abs(level - vddd) > 1e-6:
+        raise ModelBenchError(f"supply_dc.txt: the deck ran at {supply:g} and {level:g} V, not the corner's")
+    conducting([supply], [start], "V")
+
+    fall = table(folder, "supply_fall.txt", 2)
+    if abs(fall[0][0] - vdd) > 1e-6 or abs(fall[0][1] - start) > 0.5e-3 or fall[-1][0] > 0.1:
+        raise ModelBenchError("supply_fall.txt: the sweep does not run from the conducting state down to 0 V")
+    parameters = model_fit.fit_stop([row[0] for row in fall], [row[1] for row in fall])
+
+    rise = table(folder, "vddd_rise.txt", 2)
+    drop = table(folder, "vddd_fall.txt", 2)
+    if abs(rise[0][0]) > 1e-6 or abs(rise[-1][0] - vddd) > 1e-6:
+        raise ModelBenchError(f"vddd_rise.txt: the sweep does not run from 0 to {vddd:g} V")
+    if abs(drop[0][0] - vddd) > 1e-6 or abs(drop[-1][0]) > 1e-6:
+        raise ModelBenchError(f"vddd_fall.txt: the sweep does not run from {vddd:g} to 0 V")
+    # the code switching is a jump, so only the band is checked here
+    low, high = VREF_BAND
+    for name, rows in (("vddd_rise.txt", rise), ("vddd_fall.txt", drop)):
+        if not all(low <= row[1] <= high for row in rows):
+            raise ModelBenchError(f"{name}: VREF leaves {low} to {high} V, not conducting")
+    parameters.update(model_fit.fit_vddd([row[0] for row in rise], [row[1] for row in rise],
+                                         [row[0] for row in drop], [row[1] for row in drop]))
+    return parameters
 
 
-def startup_fit(folder, vdd):
+def startup_records(folder, vdd):
+    """The DC solution at code 0, and (ramp, times, vdd, vref) of both ramps."""
     simulate(folder, "startup.sp")
     final = table(folder, "startup_dc.txt", 2, 1)[0][1]
     if not 0.9 < final < 1.2:
@@ -157,8 +187,32 @@ def startup_fit(folder, vdd):
             raise ModelBenchError(f"{name}: the record does not reach {vdd} V and hold it for 20 us")
         if abs(rows[-1][2] - final) > 1e-3 * final:
             raise ModelBenchError(f"{name}: VREF ends at {rows[-1][2]:.5f} V, its DC solution is {final:.5f} V")
-        runs.append((ramp, times, [row[2] for row in rows]))
-    return model_fit.fit_startup(runs[0], runs[1], final, vdd)
+        runs.append((ramp, times, [row[1] for row in rows], [row[2] for row in rows]))
+    return final, runs
+
+
+def ramp_fit(final, runs, vdd):
+    fast, slow = [(ramp, times, vref) for ramp, times, _, vref in runs]
+    return model_fit.fit_startup(fast, slow, final, vdd)
+
+
+def startup_fit(folder, vdd):
+    return ramp_fit(*startup_records(folder, vdd), vdd)
+
+
+def dip_record(folder, vdd):
+    """The DC solution at code 0, and times, VDD and VREF through the two dips."""
+    simulate(folder, "dip.sp")
+    final = table(folder, "dip_dc.txt", 2, 1)[0][1]
+    conducting([vdd], [final], "V")
+    rows = table(folder, "dip.txt", 3)
+    if rows[-1][0] < DIP_END - 1e-9 or abs(rows[-1][1] - vdd) > 1e-6:
+        raise ModelBenchError(f"dip.txt: the record does not run to {1e6 * DIP_END:g} us at {vdd} V")
+    if min(row[1] for row in rows) > 0.81:
+        raise ModelBenchError("dip.txt: VDD never dips to 0.8 V")
+    if abs(rows[-1][2] - final) > 1e-3 * final:
+        raise ModelBenchError(f"dip.txt: VREF ends at {rows[-1][2]:.5f} V, its DC solution is {final:.5f} V")
+    return final, [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
 def whole_circuit(folder):
@@ -187,8 +241,30 @@ def whole_circuit(folder):
     return points
 
 
-def model_points(folder, parameters, circuit, vddd):
-    """The model at the circuit's points, after a power-up at 3.3 V."""
+def heldout(folder):
+    """(temp, vdd, code, VREF) of the whole circuit at the held-out points."""
+    simulate(folder, "heldout.sp")
+    runs = len(HELD_SUPPLIES) * len(HELD_CODES)
+    start = table(folder, "heldout_start.txt", 3, runs)
+    for run, row in enumerate(start):
+        if abs(row[1] - HELD_SUPPLIES[run // len(HELD_CODES)]) > 1e-6:
+            raise ModelBenchError(f"heldout_start.txt: run {run} is at {row[1]:g} V")
+    starts = [row[2] for row in start]
+    hot = sweep(folder, "heldout_hot.txt", 2, starts, HELD_HOT, 1)
+    cold = sweep(folder, "heldout_cold.txt", 2, starts, HELD_COLD, 1)
+    points = []
+    for run in range(runs):
+        supply = HELD_SUPPLIES[run // len(HELD_CODES)]
+        code = HELD_CODES[run % len(HELD_CODES)]
+        rows = join(cold[run], hot[run])
+        conducting([row[0] for row in rows], [row[1] for row in rows], "C")
+        points += [(row[0], supply, code, row[1]) for row in rows]
+    return points
+
+
+def model_points(folder, parameters, circuit, vddd, fit_folder):
+    """The model at the circuit's points, after a power-up at 3.3 V. Parameters
+    left out of parameters come from the parameter file in fit_folder."""
     tau_ns = 1e9 * parameters["startup_tau_s"]
     # The model's first-order step is exact for a held target, so a coarse step
     # over 40 time constants settles each point to far below a microvolt.
@@ -196,8 +272,46 @@ def model_points(folder, parameters, circuit, vddd):
     power_up = 1e9 * parameters["startup_delay_s"] + 60 * tau_ns
     points = [(power_up, 27.0, 3.3, vddd, 0)]
     points += [(40 * tau_ns, temp, vdd, vddd, code) for temp, vdd, code, _ in circuit]
-    values = icarus.run_points(folder, points)
+    values = icarus.run_points(folder, points, fit_folder)
     return values[1:]
+
+
+def model_trace(folder, times, supply, vddd, temp, fit_folder):
+    """The model with the parameter file in fit_folder, at code 0, driven by a
+    record's VDD (each interval at its mean) and read at the record's times.
+    VDDD follows VDD up to vddd."""
+    icarus.write_parameters(folder, {}, step_ns=10.0)
+    top = max(supply)
+    points = []
+    for index in range(1, len(times)):
+        level = 0.5 * (supply[index - 1] + supply[index])
+        points.append((1e9 * (times[index] - times[index - 1]), temp, level, vddd * level / top, 0))
+    return [0.0] + icarus.run_points(folder, points, fit_folder)
+
+
+def compared(circuit, model):
+    return [(temp, supply, code, vref, value) for (temp, supply, code, vref), value in zip(circuit, model)]
+
+
+def write_compare(path, points):
+    with open(path, "w") as handle:
+        handle.write("temp_c,vdd_v,code,circuit_v,model_v,error_mv\n")
+        for temp, supply, code, vref, value in points:
+            handle.write(f"{temp:g},{supply:g},{code},{vref:.7f},{value:.7f},{1e3 * (value - vref):.4f}\n")
+
+
+def source_line():
+    """Where the parameters came from: the bench's command and the tree's commit."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, timeout=30).stdout.strip()
+        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, timeout=30).stdout.strip()
+    except (OSError, subprocess.TimeoutExpired):
+        commit, changed = "", ""
+    tree = f"commit {commit}" + (" with local changes" if changed else "") if commit else "a tree outside git"
+    return f"Fitted by signoff sim signoff/ninvref.toml model --corner {corner} on {tree}."
 
 
 def figure(name, value):
@@ -207,23 +321,50 @@ def figure(name, value):
 
 
 def main():
-    folder, vdd, vddd = environment()
+    folder, vdd, vddd, temp = environment()
     parameters = block_fit(folder)
-    parameters.update(shifter_fit(folder))
-    parameters.update(startup_fit(folder, vdd))
-    circuit = whole_circuit(folder)
-    model = model_points(folder, parameters, circuit, vddd)
+    final, ramps = startup_records(folder, vdd)
+    parameters.update(ramp_fit(final, ramps, vdd))
+    parameters.update(supply_fit(folder, vdd, vddd))
 
-    compared = [(temp, supply, code, vref, value) for (temp, supply, code, vref), value in zip(circuit, model)]
-    error, worst = model_fit.worst_error(compared)
+    # the parameter file that make model-params commits
+    generated = os.path.join(folder, "generated")
+    os.makedirs(generated, exist_ok=True)
+    with open(os.path.join(generated, icarus.FIT_NAME), "w") as handle:
+        handle.write(icarus.parameter_file(parameters, source_line()))
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "vddd": vddd,
                    "vref_target": os.environ.get("SIGNOFF_VREF_TARGET", ""),
                    "parameters": {name: float(value) for name, value in parameters.items()}}, handle, indent=1)
-    with open(os.path.join(folder, "model_compare.csv"), "w") as handle:
-        handle.write("temp_c,vdd_v,code,circuit_v,model_v,error_mv\n")
-        for temp, supply, code, vref, value in compared:
-            handle.write(f"{temp:g},{supply:g},{code},{vref:.7f},{value:.7f},{1e3 * (value - vref):.4f}\n")
+
+    # the fresh fit at the row's points, and at the held-out ones
+    circuit = whole_circuit(folder)
+    held = heldout(folder)
+    fit_folder = os.path.dirname(icarus.COMMITTED)
+    fitted = compared(circuit, model_points(folder, parameters, circuit, vddd, fit_folder))
+    error, worst = model_fit.worst_error(fitted)
+    held_error, _ = model_fit.worst_error(compared(held, model_points(folder, parameters, held, vddd, fit_folder)))
+    write_compare(os.path.join(folder, "model_compare.csv"), fitted)
+
+    # the committed parameter file at both sets of points, and through the ramps and dips
+    committed = icarus.committed_figures(icarus.COMMITTED)
+    points = circuit + held
+    shipped = compared(points, model_points(folder, {"startup_tau_s": committed["startup_tau_s"],
+                                                      "startup_delay_s": committed["startup_delay_s"]},
+                                            points, vddd, fit_folder))
+    shipped_error, shipped_worst = model_fit.worst_error(shipped)
+    write_compare(os.path.join(folder, "model_shipped.csv"), shipped)
+    ramp_disagree = 0.0
+    for _, times, supply, vref in ramps:
+        model = model_trace(folder, times, supply, vddd, temp, fit_folder)
+        ramp_disagree = max(ramp_disagree, model_fit.band_disagreement(times, vref, model, final)[0])
+    final, times, supply, vref = dip_record(folder, vdd)
+    model = model_trace(folder, times, supply, vddd, temp, fit_folder)
+    dip_disagree, dip_at = model_fit.band_disagreement(times, vref, model, final)
+    with open(os.path.join(folder, "model_dip.csv"), "w") as handle:
+        handle.write("time_us,vdd_v,circuit_v,model_v\n")
+        for moment, level, value, modelled in zip(times, supply, vref, model):
+            handle.write(f"{1e6 * moment:.4f},{level:.4f},{value:.6f},{modelled:.6f}\n")
 
     figure("vg0_v", parameters["vg0_v"])
     figure("vbe0_v", parameters["vbe0_v"])
@@ -234,14 +375,24 @@ def main():
     figure("rstep_over_r3", parameters["rstep_over_r3"])
     figure("line_mv_per_v", 1e3 * parameters["line"])
     figure("line_tc_uv_per_v_k", 1e6 * parameters["line_tc_per_k"])
-    figure("shifter_on_v", parameters["shifter_on_v"])
+    figure("vddd_on_v", parameters["vddd_on_v"])
+    figure("vddd_off_v", parameters["vddd_off_v"])
     figure("startup_threshold_v", parameters["startup_threshold_v"])
+    figure("stop_threshold_v", parameters["stop_threshold_v"])
     figure("startup_delay_us", 1e6 * parameters["startup_delay_s"])
     figure("startup_tau_us", 1e6 * parameters["startup_tau_s"])
     figure("error_mv", 1e3 * error)
     figure("worst_temp_c", worst[0])
     figure("worst_vdd_v", worst[1])
     figure("worst_code", worst[2])
+    figure("heldout_error_mv", 1e3 * held_error)
+    figure("shipped_error_mv", 1e3 * shipped_error)
+    figure("shipped_worst_temp_c", shipped_worst[0])
+    figure("shipped_worst_vdd_v", shipped_worst[1])
+    figure("shipped_worst_code", shipped_worst[2])
+    figure("ramp_disagree_us", 1e6 * ramp_disagree)
+    figure("dip_disagree_us", 1e6 * dip_disagree)
+    figure("dip_disagree_at_us", 1e6 * dip_at)
 
 
 if __name__ == "__main__":
