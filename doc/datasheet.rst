@@ -343,8 +343,14 @@ and -37.4 to 36.4 mV over 100 other samples (doc/mismatch100.rst, which ran
 before the last change of the second stage and of the solver options). The trim range still keeps 8 codes
 in hand on the worst sample.
 
-The trim register's rows come from the same run. The flow times its own slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+The trim register's rows come from the same run, ``signoff run
+signoff/ninvref.toml`` on commit 5dee740. The flow times its own slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Since that run the flow
+places the platform's density fill, and ``make flow`` on commit 90d4b26 gave
+the same slacks and no violation. The reset test now watches TRIM from reset
+to its end, not at three moments, and ``python3 benches/logic/run.py`` on
+commit 05d22d8 reads no unknown bit and no failed check with the model's
+committed parameters.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +423,8 @@ Each part is trimmed once, at 27 C and VDD = 3.3 V.
 
 1. Power up with the trim register in reset, so the macro sits at code 0,
    and wait for VREF to settle (regpower_settle, at most 8.06 us).
-2. Measure VREF at code 0 with a high-impedance meter. Call it V0.
+2. Measure VREF at code 0 with an input resistance of at least 1.2 GOhm.
+   Call it V0.
 3. Take code = round((1.0429 V - V0) / 5.69 mV), limited to -16 ... +15.
    The step is PTAT, so at 27 C it is 5.69 mV at every corner (trim bench).
 4. Burn the code into the fuses. At each power-up the system asserts
@@ -427,6 +434,20 @@ Each part is trimmed once, at 27 C and VDD = 3.3 V.
 The residual after trim is at most half a step, 2.85 mV, plus the meter's
 error, and the trim_accuracy row holds it within 4 mV over every mismatch
 sample of the run.
+
+The meter's input resistance matters because VREF comes through the mux tree
+and part of the R2 string, 81 kOhm at code 0 at tt and more at slow and at
+cold. The meter and that impedance form a divider, so a common 10 MOhm input
+reads V0 about 8 mV low and the part is trimmed one or two codes high, outside
+4 mV. A tester meets 1.2 GOhm with a bench meter set to its high-impedance
+input (10 GOhm or more, on its 1 V or 10 V range), or with a unity-gain buffer
+whose input draws under 0.1 nA. The trim_meter bench runs the trim walk at
+27 C and 3.3 V with exactly 1.2 GOhm on VREF and without it. V0 then reads
+0.071 mV low at tt and 0.078 mV low at slow (meter_reading, at most 0.1 mV),
+which puts the output impedance at 82 and 89 kOhm. At code +15, the highest
+tap, the same meter reads 0.10 mV low at slow. These come from ``signoff sim
+signoff/ninvref.toml trim_meter --corner tt`` and ``--corner slow`` on commit
+05d22d8.
 
 For example, a part reads V0 = 1.0263 V, which is 16.6 mV low. 16.6 / 5.69 is
 2.92, so the code is +3 (TRIM[4:0] = 00011). VREF then reads about
@@ -505,7 +526,8 @@ Load limits
 VREF must drive a high-impedance input, such as the gate of a buffer or of an
 LDO's error amplifier. Its DC output impedance is 81 kOhm at code 0
 (noise bench), the mux tree's switches and part of the R2 string, so each
-10 nA drawn from VREF moves it by about 0.8 mV. A switched-capacitor ADC
+10 nA drawn from VREF moves it by about 0.8 mV. The same holds for the meter
+of the trim procedure. A switched-capacitor ADC
 input must sit behind a buffer: a 1 pF sampling capacitor recharged at 1 MHz
 draws about 1 uA on average, which would move VREF by some 80 mV.
 
@@ -623,10 +645,21 @@ Metal2 to Metal4 inside the block, where the wiring of the next level will
 reach them: VSS, VA, VB, VTOP, TAIL, OUTA, OUTB and TAP0 ... TAP31. The
 mirror, amplifier, bias, start-up, shifters and mux tree are not drawn yet,
 so the macro's outline and its pin positions are not fixed. The trim register
-goes through the stock OpenROAD flow in a 95 um square die (60 um core, 336
-um2 of cells), with no routing or DRC violation and positive setup and hold
-slack at the slow and fast corners with a 5 % derate. The kit's density rules
-are left to the chip's fill, and the register alone breaks 15 of them.
+goes through the stock OpenROAD flow in a 95 um square die (60 um core, 537
+um2 of cells in the routed design with its buffers and clock tree, where
+synthesis alone gives 336 um2), with no routing or DRC violation and positive setup and hold
+slack at the slow and fast corners with a 5 % derate.
+
+The flow runs the platform's density fill (``USE_FILL = 1``, its fill.json),
+which meets the TopMetal1 and TopMetal2 density rules. Thirteen density
+markers of the kit's deck remain: global Activ density and its 800 um window
+(AFil.g/g1, AFil.g2/g3), global GatPoly density (GFil.g), and global and
+window density of Metal1 to Metal5 (M1.j/k to M5.j/k, M1Fil.h/k to
+M5Fil.h/k). The stock fill places no Activ, GatPoly or Metal1 shapes, and on
+Metal2 to Metal5 a 95 um block cannot reach 35 %. These rules are met by the
+chip's fill around the soft block. flow_violations leaves them out, and the
+flow prints them apart as density_violations (13, from ``make flow`` on
+commit 90d4b26).
 
 .. image:: ninvref_core_layout.png
 
@@ -650,8 +683,15 @@ Model
 -----
 
 ``model/ninvref_model.sv`` is a real-number model for chip simulation
-(doc/model.rst). Its parameters are fitted to block simulations at the same
-corner by the model bench, and it stays within 0.33 mV of the transistors
-from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and 3.6 V, and at every
-code at 27 C and 3.3 V (model_agreement, at most 2 mV, at tt). doc/sweeps.rst
-gives its tables over every code, temperature and supply.
+(doc/model.rst). It ships with the parameters that the model bench fits at
+tt, in ``model/ninvref_model_fit.svh``, which the model includes (compile
+with ``model/`` on the include path). The bench fits them to block and
+whole-circuit simulations. At tt the model stays within 0.33 mV of the
+transistors from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and
+3.6 V, and at every code at 27 C and 3.3 V (model_agreement, at most 2 mV),
+and the committed file does the same there and at 396 points between them
+(model_shipped). It starts when VDD passes 1.55 V, keeps running down to
+1.27 V, and takes the code once VDDD passes 0.61 V, until VDDD falls below
+0.54 V. The committed file's figures come from ``make model-params`` on commit
+90d4b26 with the bench's changes in the tree. doc/sweeps.rst gives its tables
+over every code, temperature and supply.

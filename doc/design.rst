@@ -287,15 +287,25 @@ answers in ``tests/cases/``, held equal to the benches' lines by
      - max_vgs_v, max_vds_v, max_vgd_v, max_vgb_v, the same for each block,
        and max_kept_v
    * - brownout
-     - eight transients from 0 V: settle at {vdd}, dip to 0.8 or 1.5 V for
-       40 us, return in 100 ns or 1 us, codes -16 and +15
-     - peak_pct (worst peak above the settled VREF), recover_us, max_vce_v
+     - an op at each code, then eight transients from 0 V: settle at {vdd},
+       dip to 0.8 or 1.5 V for 40 us, return in 100 ns or 1 us, codes -16
+       and +15
+     - peak_pct (worst peak above the settled VREF), recover_us, max_vce_v,
+       settled_dev_pct (settled VREF against the op)
+   * - trim_meter
+     - the trim bench's walk twice, unloaded and with 1.2 GOhm from VREF to
+       ground
+     - reading_error_mv (V0), worst_reading_error_mv (every code),
+       code_shift
    * - model (command, ``benches/model/run.py``)
-     - block runs of the loop, a shifter and two start-up ramps fit the
-       real-number model, which then runs in Icarus at every code at 27 C and
-       3.3 V and from -40 to 125 C at codes -16, 0 and +15 at 2.3, 3.3 and
-       3.6 V, where the whole circuit runs too (doc/model.rst)
-     - error_mv and every fitted parameter
+     - block runs of the loop, two start-up ramps and sweeps of VDD and VDDD
+       on the whole circuit fit the real-number model, which then runs in
+       Icarus at every code at 27 C and 3.3 V, from -40 to 125 C at codes -16,
+       0 and +15 at 2.3, 3.3 and 3.6 V, and at held-out points, where the
+       whole circuit runs too, and through the ramps and a record of two VDD
+       dips (doc/model.rst)
+     - error_mv, heldout_error_mv, shipped_error_mv, ramp_disagree_us,
+       dip_disagree_us and every fitted parameter
    * - noise
      - op, then .noise from 0.1 Hz to 1 MHz at code 0 (each band integrated by
        its own analysis), then ac with a current drawn from VREF
@@ -328,13 +338,16 @@ tc sweep must lie between 0.9 and 1.2 V, two adjacent points may differ by at
 most 3 mV, and the first point of each tc sweep must equal the 25 C operating
 point. A startup or bias_start run whose transient ends away from the
 conducting DC state gives no settling figure and fails. A brownout case whose
-VREF ends more than 1 % from its settled value fails too.
+VREF ends more than 1 % from its settled value fails too, and the settled
+value itself is held against an operating point at the same code by
+brownout_settled, so a start into another state can't set the reference for
+the peak and the recovery.
 
 Rows of our own
 ---------------
 
 ``signoff/ninvref.toml`` adds these rows to the locked ones. Each keeps a case
-of the design review at every corner.
+of the design review, at every corner unless the table says tt.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +382,66 @@ of the design review at every corner.
      - brownout.recover_us
      - at most 50 us
      - R20, C3
+   * - brownout_settled
+     - brownout.settled_dev_pct, VREF before each dip against the op at its
+       code
+     - at most 0.1 %
+     - R38
+   * - meter_reading
+     - trim_meter.reading_error_mv, V0 through 1.2 GOhm against the unloaded
+       walk
+     - at most 0.1 mV
+     - R39
+   * - model_shipped (tt)
+     - model.shipped_error_mv, the committed parameter file against the
+       transistors
+     - at most 2 mV
+     - R32, W8
+   * - model_startup (tt)
+     - model.ramp_disagree_us
+     - at most 10 us
+     - R33
+   * - model_brownout (tt)
+     - model.dip_disagree_us
+     - at most 10 us
+     - R33
 
+The bounds are our own. 0.1 % is about a fifth of a code step, so a settled
+value at a neighbouring tap fails brownout_settled. 0.1 mV is the meter's
+share of the 4 mV trim budget that we allow. The two model bounds are a
+fifth of the specification's 50 us for start-up and recovery, and the earlier
+model, which stopped at its start threshold, is caught by model_brownout
+(tests/test_model_fit.py).
+
+These runs cost the following on one core, timed on this machine with the
+command named. The model bench's time includes the new decks and Icarus runs
+named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - run
+     - core-seconds a corner
+   * - model_shipped, model_startup, model_brownout
+     - ``signoff sim signoff/ninvref.toml model --corner tt``: supply.sp
+       15 s, dip.sp 26 s, heldout.sp 70 s and the Icarus runs 5 s,
+       of 267 s for the whole bench
+     - 116
+   * - meter_reading
+     - ``signoff sim signoff/ninvref.toml trim_meter --corner tt`` (slow 108,
+       fast 96)
+     - 90
+   * - brownout_settled
+     - two ops added to ``signoff sim signoff/ninvref.toml brownout``, which
+       takes 206 s at tt, 200 s at slow and 181 s at fast
+     - under 5
+   * - logic_reset (the watch)
+     - ``python3 benches/logic/run.py``, no change in its 37 s
+     - 0
+   * - flow_violations (the fill)
+     - ``make flow``, fill and merge 4 s of 61 s
+     - 4
 The shifters and the mux tree see the full 3.6 V across gate and drain. They
 are outside stress_kept by the plan, and the datasheet lists them
 (doc/datasheet.rst, Supply stress).
@@ -417,7 +489,8 @@ flip-flops with an asynchronous reset, each behind a 2:1 mux that LOAD
 selects, so all five pins change on the same clock edge. Reset clears it to
 code 0, so VREF first comes up at TAP16 and moves to the trimmed tap when the
 code from the fuses is loaded. Yosys maps it onto five sg13g2_dfrbpq_1 and
-five sg13g2_mux2_1 (336 um2).
+five sg13g2_mux2_1 (336 um2). The routed design holds 537 um2 of cells,
+with the flow's 17 buffers and its clock tree (the flow's final report).
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +522,13 @@ upwards from -16 and downwards from +15, then every code twice in a shuffled
 order with a fixed seed. At each load TRIM must keep its old value until the
 loading edge and take the whole code on it, and the settled VREF must move
 with the code by 3 to 8 mV a code. A new CODE without LOAD must change
-nothing, and reset must clear TRIM at once. The reset test drives X on every
-input, asserts reset and counts the TRIM bits still unknown, in reset, with
-the clock running, and after release with LOAD low.
+nothing, and reset must clear TRIM at once. The testbench instantiates the
+model without overrides, so it runs the committed parameter file. The reset
+test drives X on every input and asserts reset. From 1 ns later to its end
+it counts every TRIM bit that is unknown, when the watch starts and at every
+change of TRIM, while the clock starts in reset, on the release and with the
+clock running after it with LOAD low. A register that shows X on one bit for
+2 ns at any of those moments fails it (tests/test_logic_bench.py).
 
 The flow bench runs the stock OpenROAD flow (``flow/run.sh`` with
 ``flow/config.mk``) at 50 MHz, with port delays of a fifth of the period, a
@@ -459,9 +536,14 @@ The flow bench runs the stock OpenROAD flow (``flow/run.sh`` with
 each corner's setup and hold slack from the final extracted timing. Its
 violations are those of the detailed router after its last iteration, of the
 closing antenna check and of the kit's minimal DRC deck on the final GDS. The
-deck's density rules are left out of that count, because a soft block this
-small can't meet a global density and the chip's fill does. They are printed
-as density_violations (15 markers, every one a density rule).
+flow places the platform's density fill (``USE_FILL = 1``). The deck's
+density rules are left out of that count, because the stock fill places no
+Activ, GatPoly or Metal1 shapes and a soft block this small can't reach a
+global density of 35 % on Metal2 to Metal5, and the chip's fill meets them.
+They are printed as density_violations: 13 markers on Activ, GatPoly and
+Metal1 to Metal5, and none on TopMetal1 and TopMetal2, which the fill meets
+(``make flow`` on commit 90d4b26). ``signoff/pending`` lists them under
+flow_density.
 
 The trimreg_power bench puts the synthesised netlist, as the kit's
 transistor-level cells on VDDD, in front of the whole circuit. VDD and VDDD

@@ -8,7 +8,9 @@ fix column says, and no limit was eased. A second reading of the plan added
 R12 to R14, again by hand. R15 to R23 come from rerunning the first landing
 at its corners and in mismatch, and C1 to C3 from one reviewer who had no part
 in the design and read only the requirements and the changed plan of R20 (the
-grounded compensation) and of the larger input pair. The last column names the row, bench or run that
+grounded compensation) and of the larger input pair. R32 to R39 come from
+the review after sign-off, which read the shipped model, the register's flow
+and the datasheet against the runs. The last column names the row, bench or run that
 covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
 locked limits it includes.
 
@@ -240,3 +242,58 @@ locked limits it includes.
        to 0.15 MHz with over 90 degrees, and the brown-out bench also reports
        the time until VREF is back within 1 %.
      - phase_margin; brownout_recover (own row)
+   * - R32
+     - The committed model carried the plan's values (VG0 1.056 V, XTI 2.30,
+       RSTEP_OVER_R3 0.110, VSTART 2.3 V) and the logic bench ran them. At
+       the model bench's 338 points they missed the transistors by up to
+       -19.4 mV (125 C, 3.3 V, code -16), and the fitted set lived only in a
+       run folder.
+     - serious
+     - The model bench writes its fit as ``model/ninvref_model_fit.svh``,
+       which the model includes and ``make model-params`` commits. The
+       committed file is held against the transistors at the 338 points and
+       at 396 points between them, and the logic bench runs it.
+     - model_shipped (own row, tt); logic_bench
+   * - R33
+     - One threshold (1.55 V) started and stopped the model, so a dip to
+       1.5 V took its VREF to 0 V within 100 ns while the circuit held.
+     - serious
+     - A stop threshold fitted from VDD swept down on the whole circuit
+       (1.27 V at tt), and VDDD-good thresholds with hysteresis fitted from
+       VDDD swept up and down. The committed model is compared with the
+       whole circuit through two start-up ramps and a record with dips to
+       1.5 and 0.8 V.
+     - model_startup and model_brownout (own rows, tt)
+   * - R34
+     - The reset test sampled TRIM at three moments, so an unknown bit
+       between them passed.
+     - minor
+     - The test watches TRIM from 1 ns after reset is asserted to its end,
+       at every change.
+     - logic_reset; tests/test_logic_bench.py (an unknown bit for 2 ns at
+       five moments)
+   * - R35
+     - The flow's gated figure left out the kit's density rules, and 15
+       density markers went unmentioned beside the row.
+     - moderate
+     - The flow runs the platform's fill (``USE_FILL = 1``). TopMetal1 and
+       TopMetal2 now meet density, and the 13 markers left on Activ, GatPoly
+       and Metal1 to Metal5 are printed apart and named in the README, the
+       datasheet and ``signoff/pending``, with the chip's fill as their
+       remedy.
+     - flow.density_violations; flow_density in ``signoff/pending``
+   * - R38
+     - The brownout bench took its settled value from its own transient, so
+       a start into a wrong state would have set its own reference.
+     - minor
+     - An operating point at each code, against which the settled value must
+       lie within 0.1 %.
+     - brownout_settled (own row)
+   * - R39
+     - The trim procedure read V0 with 'a high-impedance meter', but VREF
+       sits behind 81 kOhm (about 104 kOhm at slow). A 10 MOhm meter reads
+       about 8 mV low and the part is trimmed one or two codes high.
+     - serious
+     - The datasheet asks for at least 1.2 GOhm and says how a tester gets
+       it. A bench runs the trim walk with that load.
+     - meter_reading (own row)

@@ -349,3 +349,22 @@ same devices in another order. The start-up case in make check (slow, 3.6 V,
 too small' in a Q2 unit at 600 us. The devices in the drawn files now come in
 the order of the label-grid ones, so the netlists are the same line for line,
 and tests/test_schematic_netlists.py holds that order.
+
+Model stopping in a shallow dip
+-------------------------------
+
+The model had one threshold, fitted from the start-up ramps (1.55 V), for
+starting and for stopping. A dip of VDD to 1.5 V took its VREF to 0 V, and it
+was still 0.26 V low 4 us after VDD returned, while the circuit holds VREF
+within 0.1 % down to 1.5 V. The model now has a stop threshold of its own,
+fitted from VDD swept down on the whole circuit (1.27 V at tt), and its rows
+compare it with a record of the transistors through dips to 1.5 and 0.8 V.
+
+Code switching read as a jump
+-----------------------------
+
+The first VDDD sweeps of the model bench stopped the bench with 'VREF jumps
+by -5.68 mV between 0.605 and 0.61 V', because the check that rejects a jump
+to another solution in temperature sweeps also ran on them, where the jump
+is the code being taken. Those sweeps are now held to the conducting band
+only, and the thresholds are read from the jump.

@@ -44,59 +44,60 @@ case R3).
 Operation
 ---------
 
-VREF is 0 V while VDD is below VSTART. Once VDD has passed VSTART, VREF stays
-at 0 V for DELAY_NS and then approaches the equation's value with the time
-constant TAU_NS. A later change of code, temperature or supply is followed with
-the same time constant, and a dip of VDD below VSTART takes VREF back to 0 V.
-The model takes one exact first-order step every STEP_NS (10 ns by default),
-so a bench that only reads settled values can set STEP_NS to TAU_NS and run
-quickly.
+VREF is 0 V until VDD rises past VSTART. VREF then stays at 0 V for
+DELAY_NS and approaches the equation's value with the time constant TAU_NS.
+A later change of code, temperature or supply is followed with the same time
+constant. Once running, the model keeps running until VDD falls below VSTOP,
+which lies below VSTART, and then VREF decays towards 0 V with TAU_NS. A
+restart after such a stop waits DELAY_NS again, as from power-up. The model
+takes one exact first-order step every STEP_NS (10 ns by default), so a bench
+that only reads settled values can set STEP_NS to TAU_NS and run quickly.
 
-While VDDD is below VDDD_ON the code reads as 0 and VREF sits at TAP16, as the
-level shifters and the inverted MSB make the circuit do. With VDDD up, a TRIM
-bit that is X or Z makes VREF read NaN, so that no check of VREF can pass on
-an unknown code. VREF returns to its settled path once the code is known.
+The code reads as 0 and VREF sits at TAP16 until VDDD rises past VDDD_ON.
+After that the TRIM pins pick the tap, until VDDD falls below VDDD_OFF, when
+the code reads as 0 again. With VDDD good, a TRIM bit that is X or Z makes
+VREF read NaN, so that no check of VREF can pass on an unknown code. VREF
+returns to its settled path once the code is known.
 
 Parameters
 ----------
 
-The defaults are the plan's design values where the plan gives one. They give
-1.039 V at 27 C and code 0. The model bench fits every parameter at the corner
-that it runs, and its fitted figures replace the defaults. The fitted column
-is the tt run of the model bench (``signoff sim signoff/ninvref.toml model
---corner tt``).
+The fitted parameters live in ``model/ninvref_model_fit.svh``, which the
+model includes into its parameter list. The model bench writes that file at
+every run, and ``make model-params`` runs the bench at tt and copies the
+file into ``model/``, so the committed values are the typical corner's. A
+bench or a chip simulation that instantiates the model without overrides
+runs these values, as the logic bench does. Add ``model/`` to the include
+path (``iverilog -I model``, ``verilator -Imodel``). The file's second line
+names the command and the commit that fitted it.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
-     - default
-     - fitted at tt
+     - committed (tt)
      - from
    * - VG0, VBE0, XTI
-     - 1.056 V, 0.70 V, 2.30
-     - 0.984 V, 0.7086 V, 3.90
+     - 0.9843 V, 0.7086 V, 3.898
      - VBE3 against temperature, block
    * - NF, TNF
-     - 1.018, 150 ppm/K
-     - 1.0236, 162 ppm/K
+     - 1.0236, 162.5 ppm/K
      - drop over R3 against temperature, block
    * - R2BASE_OVER_R3, RSTEP_OVER_R3
-     - 4.44, 0.110
      - 4.4116, 0.10326
      - the 32 taps over R3 at 27 C, block
    * - LINE, LINE_TC
-     - 0, 0
      - 0.130 mV/V, 0.78 uV/V per K
      - TAP16 against temperature at 2.3, 3.3 and 3.6 V, block
-   * - VDDD_ON
-     - 0.6 V
-     - 0.61 V
-     - one shifter and a mux, VDDD swept up
    * - VSTART, DELAY_NS, TAU_NS
-     - 2.3 V, 5 us, 2 us
-     - 1.55 V, 2.19 us, 1.38 us
-     - whole circuit, 1 us and 10 us ramps
+     - 1.551 V, 2187 ns, 1379 ns
+     - whole circuit, VDD and VDDD ramping in 1 us and in 10 us
+   * - VSTOP
+     - 1.269 V
+     - whole circuit, VDD swept down from 3.3 V
+   * - VDDD_ON, VDDD_OFF
+     - 0.6075 V, 0.5375 V
+     - whole circuit at code -1, VDDD swept up from 0 V and down again
 
 VG0 and XTI are an effective pair. The branch current is not exactly PTAT,
 because R3 has its own temperature coefficient, and over -40 to 125 C the fit
@@ -105,22 +106,34 @@ comes from the drop over R3, which holds the amplifier's systematic offset
 too, so it is the nF that sets the current. The kit's npn13G2 gives 1.018 and
 150 ppm/K.
 
-The start-up threshold is not the plan's 2.3 V. Once running, the reference
-stays within 1 % of its value down to VDD = 1.3 V (a DC sweep of VDD downward
-from 3.3 V at tt, run while the bench was built), and on the 10 us ramp VREF
-is already at 25 % when VDD passes 2.3 V, so a 2.3 V threshold would need a
+The start-up threshold is not the plan's 2.3 V. On the 10 us ramp VREF is
+already at 25 % when VDD passes 2.3 V, so a 2.3 V threshold would need a
 negative delay. Each ramp gives a start time t0 and a time constant from the
 moments at which VREF comes within 10 % and 1 % of its DC value. A ramp of
 length R passes the threshold at R VSTART / VDD, so the two start times give
 VSTART and DELAY_NS. TAU_NS is the mean of the two time constants.
 
+The stop threshold is where VREF first leaves 1 % of its value as VDD is
+swept down from the corner's supply. The running circuit holds VREF within
+0.1 % down to 1.5 V and within 1 % down to 1.27 V at tt. Below that VREF
+follows VDD down (0.74 V at VDD = 0.8 V) and collapses below about 0.4 V. The
+model takes the simpler path and drops to 0 V, so after a deep dip it is
+back within 1 % about 5 us later than the circuit (model_brownout below).
+
+The VDDD thresholds are where VREF passes half way between code 0 and the
+code on the pins (code -1, one step apart), the last time on the way up and
+the first time on the way down. Today the level shifters hold their state
+down to a lower VDDD than they need to take it, which shows as 70 mV of
+hysteresis. The VDDD-good detector of the trim path will set both values,
+and the same sweeps fit them.
+
 Model bench
 -----------
 
-``benches/model/run.py`` is the command bench ``model``. It runs four decks
+``benches/model/run.py`` is the command bench ``model``. It runs six decks
 from ``benches/model/`` in the run's folder, each including the corner's
-header and the cells that signoff writes, then fits, runs the model in Icarus
-and prints every fitted parameter and ``error_mv``.
+header and the cells that signoff writes. It fits, writes the parameter file,
+runs the model in Icarus and prints every fitted parameter and its figures.
 
 .. list-table::
    :header-rows: 1
@@ -131,30 +144,110 @@ and prints every fitted parameter and ``error_mv``.
      - bias, start-up, mirror, amplifier and core without the trim tree:
        the 32 taps at 27 C and 3.3 V, and Q3, VB, the node above Q2 and
        TAP16 from 25 C up to 125 C and down to -40 C at 2.3, 3.3 and 3.6 V
-   * - ``shifter.sp``
-     - one level shifter loaded by a mux, VDDD swept up from 0 V with the pin
-       high
    * - ``startup.sp``
      - the whole circuit at code 0, VDD and VDDD ramping from 0 V in 1 us and
        in 10 us
+   * - ``supply.sp``
+     - the whole circuit at code -1 with the pins on VDDD: VDD swept down
+       from the corner's supply to 0 V, then VDDD up from 0 V and down again
    * - ``whole.sp``
      - the whole circuit at every code at 27 C and 3.3 V, each from its own
        operating point, and from -40 to 125 C at codes -16, 0 and +15 at 2.3,
        3.3 and 3.6 V
+   * - ``heldout.sp``
+     - the whole circuit at 2.5, 2.9 and 3.45 V and codes -9, -1, 7 and 12,
+       from -38.5 to 121.5 C in 5 C steps from a 26.5 C operating point, so
+       every point lies between the whole deck's supplies, codes and
+       temperatures
+   * - ``dip.sp``
+     - the whole circuit at code 0 from 0 V: VDD ramps up in 10 us, dips to
+       1.5 V at 40 us and to 0.8 V at 90 us, each held 10 us and returning in
+       1 us, and the run ends at 140 us
 
-The model runs at the same 338 points, and ``error_mv`` is the largest
-distance between the two (the row model_agreement, at most 2 mV at tt). The
-bench also prints the worst point as worst_temp_c, worst_vdd_v and
-worst_code. It fails when a deck stops or reports an error, a record is
-missing, short or garbled, a temperature sweep's first point is off its 25 C
-operating point or two adjacent points jump, VREF leaves the conducting band,
-or a fit comes out degenerate. The run folder keeps ``model_parameters.json``
-and ``model_compare.csv`` for the sweeps and the datasheet.
+The bench prints these figures. Each is the largest distance or time over
+its points.
 
-At tt the bench takes under two minutes on one core, of which the 32
-operating points of the whole circuit take about 35 s. It reads 0.325 mV,
-and its worst point is at 125 C and 2.3 V, where the supply term bends
-(doc/sweeps.rst).
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - points
+     - row
+   * - error_mv
+     - the fit of this run
+     - the whole deck's 338 points
+     - model_agreement, at most 2 mV
+   * - heldout_error_mv
+     - the fit of this run
+     - the held-out deck's 396 points
+     - none
+   * - shipped_error_mv
+     - the committed file
+     - both sets of points
+     - model_shipped, at most 2 mV
+   * - ramp_disagree_us
+     - the committed file
+     - the two ramps of ``startup.sp``
+     - model_startup, at most 10 us
+   * - dip_disagree_us
+     - the committed file
+     - the record of ``dip.sp``
+     - model_brownout, at most 10 us
+
+The two time figures are the longest stretch of a record over which the
+model and the circuit disagree on whether VREF lies within 1 % of its DC
+value at the corner. The model runs at the record's times with VDD held at
+the mean of each interval. The bench also prints the worst point of
+error_mv and of shipped_error_mv (worst_temp_c, worst_vdd_v, worst_code and
+the same with shipped_) and where the longest dip stretch starts
+(dip_disagree_at_us).
+
+The bench fails when a deck stops or reports an error, a record is missing,
+short or garbled, a temperature sweep's first point is off its operating
+point or two adjacent points jump, VREF leaves the conducting band, a fit
+comes out degenerate, or the committed file is missing, lacks a parameter or
+holds a line it cannot read. The run folder keeps ``model_parameters.json``,
+``model_compare.csv`` (the fit), ``model_shipped.csv`` (the committed file),
+``model_dip.csv`` (both through the dips) and ``generated/``, which holds the
+parameter file for ``make model-params``.
+
+Results at tt
+-------------
+
+These come from ``make model-params`` (``signoff sim signoff/ninvref.toml
+model --corner tt``) on commit 90d4b26 with the bench's changes in the tree,
+the run that wrote the committed file. The bench took 5.0 minutes on one
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - worst point
+   * - error_mv
+     - 0.325 mV
+     - 125 C, 2.3 V, code +15
+   * - heldout_error_mv
+     - 0.221 mV
+     -
+   * - shipped_error_mv
+     - 0.325 mV
+     - 125 C, 2.3 V, code +15
+   * - ramp_disagree_us
+     - 0.54 us
+     -
+   * - dip_disagree_us
+     - 5.45 us
+     - from 103.4 us, after the 0.8 V dip
+
+The worst static point is where the supply term bends (doc/sweeps.rst).
+Through the 1.5 V dip the model keeps running and the circuit leaves its 1 %
+band only for 2.8 us at the falling edge and 1.5 us after the return, which
+the model does not show. After the 0.8 V dip the circuit is back within 1 %
+2.4 us after VDD returns, and the model, which restarts from 0 V after
+DELAY_NS, 5.45 us later.
 
 The planted fault ``tests/faults/tree_inputs_swapped.patch`` crosses the two
 inputs of the mux that takes TAP16 and TAP17. The model's taps come from the
