@@ -276,16 +276,16 @@ def model_points(folder, parameters, circuit, vddd, fit_folder):
     return values[1:]
 
 
-def model_trace(folder, times, supply, vddd, temp, fit_folder):
+def model_trace(folder, times, supply, core, temp, fit_folder):
     """The model with the parameter file in fit_folder, at code 0, driven by a
-    record's VDD (each interval at its mean) and read at the record's times.
-    VDDD follows VDD up to vddd."""
+    record's VDD and VDDD (each interval at its mean) and read at the record's
+    times."""
     icarus.write_parameters(folder, {}, step_ns=10.0)
-    top = max(supply)
     points = []
     for index in range(1, len(times)):
         level = 0.5 * (supply[index - 1] + supply[index])
-        points.append((1e9 * (times[index] - times[index - 1]), temp, level, vddd * level / top, 0))
+        core_level = 0.5 * (core[index - 1] + core[index])
+        points.append((1e9 * (times[index] - times[index - 1]), temp, level, core_level, 0))
     return [0.0] + icarus.run_points(folder, points, fit_folder)
 
 
@@ -356,10 +356,11 @@ def main():
     write_compare(os.path.join(folder, "model_shipped.csv"), shipped)
     ramp_disagree = 0.0
     for _, times, supply, vref in ramps:
-        model = model_trace(folder, times, supply, vddd, temp, fit_folder)
+        # VDDD ramps alongside VDD in the startup deck
+        model = model_trace(folder, times, supply, [vddd * level / vdd for level in supply], temp, fit_folder)
         ramp_disagree = max(ramp_disagree, model_fit.band_disagreement(times, vref, model, final)[0])
     final, times, supply, vref = dip_record(folder, vdd)
-    model = model_trace(folder, times, supply, vddd, temp, fit_folder)
+    model = model_trace(folder, times, supply, [vddd] * len(times), temp, fit_folder)
     dip_disagree, dip_at = model_fit.band_disagreement(times, vref, model, final)
     with open(os.path.join(folder, "model_dip.csv"), "w") as handle:
         handle.write("time_us,vdd_v,circuit_v,model_v\n")
