@@ -346,10 +346,10 @@ in hand on the worst sample.
 The trim register's rows come from the same run, ``signoff run
 signoff/ninvref.toml`` on commit 5dee740. The flow times its own slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Since that run the flow
-places the platform's density fill, and ``make flow`` on commit 90d4b26 gave
-the same slacks and no violation. The reset test now watches TRIM from reset
-to its end, not at three moments, and ``python3 benches/logic/run.py`` on
-commit 05d22d8 reads no unknown bit and no failed check with the model's
+places the platform's density fill, and the reset test watches TRIM from
+reset to its end, not at three moments. ``signoff sim signoff/ninvref.toml
+model logic flow --corner tt`` on commit 8534c10 gave the same slacks, no
+violation, no unknown bit and no failed check, the last with the model's
 committed parameters.
 
 .. list-table::
@@ -444,7 +444,7 @@ input (10 GOhm or more, on its 1 V or 10 V range), or with a unity-gain buffer
 whose input draws under 0.1 nA. The trim_meter bench runs the trim walk at
 27 C and 3.3 V with exactly 1.2 GOhm on VREF and without it. V0 then reads
 0.071 mV low at tt and 0.078 mV low at slow (meter_reading, at most 0.1 mV),
-which puts the output impedance at 82 and 89 kOhm. At code +15, the highest
+which puts the output impedance at 81 and 89 kOhm. At code +15, the highest
 tap, the same meter reads 0.10 mV low at slow. These come from ``signoff sim
 signoff/ninvref.toml trim_meter --corner tt`` and ``--corner slow`` on commit
 05d22d8.
@@ -658,8 +658,8 @@ window density of Metal1 to Metal5 (M1.j/k to M5.j/k, M1Fil.h/k to
 M5Fil.h/k). The stock fill places no Activ, GatPoly or Metal1 shapes, and on
 Metal2 to Metal5 a 95 um block cannot reach 35 %. These rules are met by the
 chip's fill around the soft block. flow_violations leaves them out, and the
-flow prints them apart as density_violations (13, from ``make flow`` on
-commit 90d4b26).
+flow prints them apart as density_violations (13, in the run on commit
+8534c10 named above).
 
 .. image:: ninvref_core_layout.png
 
@@ -692,6 +692,6 @@ transistors from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and
 and the committed file does the same there and at 396 points between them
 (model_shipped). It starts when VDD passes 1.55 V, keeps running down to
 1.27 V, and takes the code once VDDD passes 0.61 V, until VDDD falls below
-0.54 V. The committed file's figures come from ``make model-params`` on commit
-90d4b26 with the bench's changes in the tree. doc/sweeps.rst gives its tables
+0.54 V. These figures come from ``make model-params`` on commit 8534c10, and
+the model bench read the same in the run named above. doc/sweeps.rst gives its tables
 over every code, temperature and supply.

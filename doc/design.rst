@@ -424,10 +424,10 @@ named beside it.
      - run
      - core-seconds a corner
    * - model_shipped, model_startup, model_brownout
-     - ``signoff sim signoff/ninvref.toml model --corner tt``: supply.sp
-       15 s, dip.sp 26 s, heldout.sp 70 s and the Icarus runs 5 s,
-       of 267 s for the whole bench
-     - 116
+     - ``signoff sim signoff/ninvref.toml model --corner tt`` on commit
+       8534c10, beside another run: supply.sp 27 s, heldout.sp 71 s, dip.sp
+       35 s and the Icarus runs 4 s, of 284 s for the whole bench
+     - 137
    * - meter_reading
      - ``signoff sim signoff/ninvref.toml trim_meter --corner tt`` (slow 108,
        fast 96)
@@ -542,7 +542,8 @@ Activ, GatPoly or Metal1 shapes and a soft block this small can't reach a
 global density of 35 % on Metal2 to Metal5, and the chip's fill meets them.
 They are printed as density_violations: 13 markers on Activ, GatPoly and
 Metal1 to Metal5, and none on TopMetal1 and TopMetal2, which the fill meets
-(``make flow`` on commit 90d4b26). ``signoff/pending`` lists them under
+(``signoff sim signoff/ninvref.toml flow --corner tt`` on commit 8534c10).
+``signoff/pending`` lists them under
 flow_density.
 
 The trimreg_power bench puts the synthesised netlist, as the kit's

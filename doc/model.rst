@@ -216,9 +216,10 @@ Results at tt
 -------------
 
 These come from ``make model-params`` (``signoff sim signoff/ninvref.toml
-model --corner tt``) on commit 90d4b26 with the bench's changes in the tree,
-the run that wrote the committed file. The bench took 5.0 minutes on one
-core.
+model --corner tt``) on commit 8534c10, the run that wrote the committed
+file, and ``signoff sim signoff/ninvref.toml model logic flow --corner tt`` on
+the same commit read the same. The bench took 284 s on one core, beside
+another run.
 
 .. list-table::
    :header-rows: 1

@@ -108,9 +108,9 @@ hold in the same run at every corner.
 
 Rows added since that run, each for a case of the review after sign-off, were
 run bench by bench on this tree with `signoff sim signoff/ninvref.toml BENCH
---corner CORNER`, the model rows on commit 90d4b26 with the bench's changes in
-the tree (`make model-params`) and the others on commit 05d22d8. The corners
-not listed were not run.
+--corner CORNER`. The model rows come from `signoff sim signoff/ninvref.toml
+model logic flow --corner tt` on commit 8534c10, and the others from runs on
+commit 05d22d8. The corners not listed were not run.
 
 | row | limit | tt | other corners run |
 |---|---|---|---|
@@ -128,7 +128,7 @@ Metal1 to Metal5 (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k
 to M5Fil.h/k). The stock fill places no Activ, GatPoly or Metal1 shapes, and
 on Metal2 to Metal5 a 95 um block cannot reach 35 %. The chip's fill around
 the soft block meets these rules, and `signoff/pending` keeps them under
-flow_density (`make flow` on commit 90d4b26).
+flow_density (the flow bench in the same run on commit 8534c10).
 
 The core's own configuration, `signoff/ninvref_core.toml`, signs off the
 drawn core alone: the kit's DRC deck finds no error, LVS matches, and
