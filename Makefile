@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ninvref_core ninvref_mirror ninvref_amp ninvref_bias ninvref_startup ninvref_shift ninvref_mux2
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CORNER ?= tt
-BENCHES_TT := trim tc line psrr loop startup bias_start idd stress brownout
+BENCHES_TT := trim trim_meter tc line psrr loop startup bias_start idd stress brownout
 # every configuration in signoff/; the limits file is included by one of them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -409,7 +409,7 @@ of the design review, at every corner unless the table says tt.
 The bounds are our own. 0.1 % is about a fifth of a code step, so a settled
 value at a neighbouring tap fails brownout_settled. 0.1 mV is the meter's
 share of the 4 mV trim budget that we allow. The two model bounds are a
-fifth of the specification's 50 us for start-up and recovery, and the earlier
+fifth of the 50 us that startup_settle and brownout_recover allow, and the earlier
 model, which stopped at its start threshold, is caught by model_brownout
 (tests/test_model_fit.py).
 
