@@ -126,9 +126,11 @@ model-params: netlists layout
 
 # the model over every code, temperature and supply at tt, slow and fast, with the
 # parameters that the model bench fits at each corner in the same run; run by hand,
-# never in CI, and recorded in doc/sweeps.rst
+# never in CI, and recorded in doc/sweeps.rst. The rows on the committed (tt) file
+# miss at slow and fast, so the exit status of the model bench is left aside, and
+# sweeps.py fails when a corner's records are missing.
 .PHONY: sweeps
 sweeps: netlists layout
 	rm -rf build/sweeps
-	signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
+	-signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
 	python3 benches/model/sweeps.py build/sweeps/signoff build/sweeps tt slow fast

@@ -415,7 +415,8 @@ model, which stopped at its start threshold, is caught by model_brownout
 
 These runs cost the following on one core, timed on this machine with the
 command named. The model bench's time includes the new decks and Icarus runs
-named beside it.
+named beside it, and the planted fault tree_inputs_swapped runs the whole
+bench once more, so the new decks cost the same again there.
 
 .. list-table::
    :header-rows: 1
