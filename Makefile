@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ninvref_core ninvref_mirror ninvref_amp ninvref_bias ninvref_startup ninvref_mux2
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CORNER ?= tt
-BENCHES_TT := trim tc line psrr loop startup bias_start idd stress brownout
+BENCHES_TT := trim trim_meter tc line psrr loop startup bias_start idd stress brownout
 # every configuration in signoff/; the limits file is included by one of them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -114,13 +114,25 @@ flow:
 	flow/run.sh build/flow
 	python3 flow/read_reports.py build/flow
 
+# The model's committed parameter file, from the model bench at tt. The bench's own
+# row on the committed file fails while the file is stale, so its exit status is
+# left aside here and the copy fails only when the bench wrote no file.
+MODEL_FIT := model/ninvref_model_fit.svh
+.PHONY: model-params
+model-params: netlists layout
+	rm -rf build/model_params
+	-signoff sim signoff/ninvref.toml model --corner tt --out build/model_params
+	cp build/model_params/spec/model/tt/generated/ninvref_model_fit.svh $(MODEL_FIT)
+
 # the model over every code, temperature and supply at tt, slow and fast, with the
 # parameters that the model bench fits at each corner in the same run; run by hand,
-# never in CI, and recorded in doc/sweeps.rst
+# never in CI, and recorded in doc/sweeps.rst. The rows on the committed (tt) file
+# miss at slow and fast, so the exit status of the model bench is left aside, and
+# sweeps.py fails when a corner's records are missing.
 .PHONY: sweeps
 sweeps: netlists layout
 	rm -rf build/sweeps
-	signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
+	-signoff sim signoff/ninvref.toml model --corner tt,slow,fast --samples 0 --out build/sweeps/signoff -j 2
 	python3 benches/model/sweeps.py build/sweeps/signoff build/sweeps tt slow fast
 
 # The core extracted with wire and via resistance: the metal along R3, R2base
