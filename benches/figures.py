@@ -298,7 +298,9 @@ def read_raw(path):
 
 
 KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
-KEPT_BLOCKS = ("mirror", "amp", "startup", "bias", "core")
+KEPT_BLOCKS = ("mirror", "amp", "startup", "bias", "core", "trim")
+# the trim rail, inside ninvref_trim
+VDDT = "v(xdut.xtrim.vddt)"
 VOLTAGES = ("vgs", "vds", "vgd", "vgb")
 
 
@@ -403,7 +405,7 @@ def device_stress(devices, vectors):
     return worst
 
 
-def run_stress(folder, kept_blocks=KEPT_BLOCKS):
+def run_stress(folder, kept_blocks=KEPT_BLOCKS, rail=VDDT):
     text = ""
     for name in ("run.sp", "cells.spice"):
         path = os.path.join(folder, name)
@@ -411,9 +413,13 @@ def run_stress(folder, kept_blocks=KEPT_BLOCKS):
             raise BenchError(f"{path}: missing")
         with open(path) as handle:
             text += handle.read() + "\n"
-    worst = device_stress(hv_devices(text), read_raw(os.path.join(folder, "stress.raw")))
+    vectors = read_raw(os.path.join(folder, "stress.raw"))
+    worst = device_stress(hv_devices(text), vectors)
     figures = {f"max_{kind}_v": max(block[kind] for block in worst.values()) for kind in VOLTAGES}
-    # the blocks that the plan keeps within the kit's 3.3 V rating at VDD = 3.6 V
+    if rail not in vectors:
+        raise BenchError(f"{rail} is not in the record")
+    figures["max_vddt_v"] = max(vectors[rail])
+    # every block is kept within the kit's 3.3 V rating at VDD = 3.6 V
     kept = [block for block in kept_blocks if block in worst]
     if len(kept) != len(kept_blocks):
         raise BenchError(f"the record lacks the blocks {sorted(set(kept_blocks) - set(kept))}")

@@ -1,10 +1,14 @@
-* stress: largest HV |VGS| and |VDS| of every block, supply ramped to {vdd}
+* stress: largest HV |VGS|, |VDS|, |VGD| and |VGB| of every block, and VDDT's highest value,
+* through the start-up ramp to {vdd}, two VDD dips with 100 ns returns and a VDDD dip
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0 10u {vddd})
-* code -1, so every shifter flips during the ramp
+* VDD: ramp in 10 us, dip to 0.8 V and to 1.5 V, each back in 100 ns after 10 us
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd} 60u {vdd} 61u 0.8 71u 0.8 71.1u {vdd}
++ 120u {vdd} 121u 1.5 131u 1.5 131.1u {vdd})
+* VDDD: up with VDD, then down and back, so the detector drops and releases every shifter
+vddd vddd 0 dc {vddd} pwl(0 0 10u {vddd} 180u {vddd} 181u 0 200u 0 201u {vddd})
+* code -1, so every shifter flips at each release
 rtrim0 vddd trim0 1k
 rtrim1 vddd trim1 1k
 rtrim2 vddd trim2 1k
@@ -18,7 +22,7 @@ set num_threads=1
 * a tighter truncation estimate carries the npn13G2 thermal node through the ramp
 option trtol=1
 shell rm -f stress.raw
-tran 0.2u 100u 0 0.2u uic
+tran 0.1u 250u 0 0.1u uic
 * the model's inner gate, drain and source nodes carry each device's voltages
 linearize
 set filetype=ascii

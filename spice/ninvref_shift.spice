@@ -31,9 +31,10 @@ xmn1 LATCHB SET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xmp2 LATCH LATCHB VDDT VDDT sg13_hv_pmos w=0.3u l=3u ng=1 m=1
 xmn2 LATCH RESET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
-* default while OK is low: OUT low, bit 0
-xmpf LATCHB OK VDDT VDDT sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmnf LATCH OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* default while OK is low: OUT low, bit 0. Weak, since SET and RESET are both low
+* then; a strong pair fights MN1 while OK passes mid-rail and stalls the DC solution
+xmpf LATCHB OK VDDT VDDT sg13_hv_pmos w=0.3u l=4u ng=1 m=1
+xmnf LATCH OKB VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1
 
 * OUT and OUTB each drive up to 16 muxes
 xmpo1 OUT LATCHB VDDT VDDT sg13_hv_pmos w=2u l=0.45u ng=1 m=1

@@ -317,7 +317,7 @@ def stress_case(tmp_path, vectors, kept=("inv",)):
     write(tmp_path, "run.sp", NETLIST)
     write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", raw_text(vectors))
-    return figures.run_stress(str(tmp_path), kept)
+    return figures.run_stress(str(tmp_path), kept, rail="v(y)")
 
 
 def test_stress_known_answer(tmp_path):
@@ -333,6 +333,23 @@ def test_stress_known_answer(tmp_path):
     assert result["max_vgd_buf_v"] == pytest.approx(3.3)
     assert result["max_kept_v"] == pytest.approx(3.6)
     assert stress_case(tmp_path, vectors, ("buf",))["max_kept_v"] == pytest.approx(3.5)
+
+
+def test_stress_rail_peak_in_either_order(tmp_path):
+    forward = {"v(vdd)": [3.6, 3.6, 3.6], "v(a)": [0.0, 0.0, 0.0], "v(xdut.mid)": [3.0, 3.0, 3.0],
+               "v(y)": [2.8, 3.05, 2.9]}
+    backward = {name: values[::-1] for name, values in forward.items()}
+    assert stress_case(tmp_path, forward)["max_vddt_v"] == pytest.approx(3.05)
+    assert stress_case(tmp_path, backward)["max_vddt_v"] == pytest.approx(3.05)
+
+
+def test_stress_without_rail_fails(tmp_path):
+    vectors = {"v(vdd)": [3.6], "v(a)": [0.0], "v(xdut.mid)": [3.0], "v(y)": [0.0]}
+    write(tmp_path, "run.sp", NETLIST)
+    write(tmp_path, "cells.spice", "")
+    write(tmp_path, "stress.raw", raw_text(vectors))
+    with pytest.raises(figures.BenchError):
+        figures.run_stress(str(tmp_path), ("inv",), rail="v(xdut.xtrim.vddt)")
 
 
 def test_stress_counts_gate_to_drain(tmp_path):
@@ -359,7 +376,7 @@ def test_stress_counts_gate_to_body(tmp_path):
     write(tmp_path, "run.sp", BODY_NETLIST)
     write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", raw_text({"v(vdd)": [3.6], "v(a)": [0.0], "v(y)": [1.0]}))
-    result = figures.run_stress(str(tmp_path), ("diode",))
+    result = figures.run_stress(str(tmp_path), ("diode",), rail="v(y)")
     assert result["max_vgb_diode_v"] == pytest.approx(3.6)
     assert result["max_vgs_diode_v"] == pytest.approx(1.0)
     assert result["max_kept_v"] == pytest.approx(3.6)
@@ -390,7 +407,7 @@ def test_stress_truncated_raw_fails(tmp_path):
     write(tmp_path, "cells.spice", "")
     write(tmp_path, "stress.raw", text[: len(text) - 30])
     with pytest.raises(figures.BenchError):
-        figures.run_stress(str(tmp_path), ("inv",))
+        figures.run_stress(str(tmp_path), ("inv",), rail="v(y)")
 
 
 def test_stress_without_devices_fails():
