@@ -16,7 +16,7 @@ xamp VDD 0 TAIL OUTA OUTB VGAMP PB ninvref_amp
 xcore 0 VA VB VTOP TAIL OUTA OUTB
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
 + ninvref_core
-xtrim VDD VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xtrim VDD VDDD 0 PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
 + VREF ninvref_trim
 

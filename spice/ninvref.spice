@@ -8,7 +8,7 @@ xamp VDD VSS TAIL OUTA OUTB VG PB ninvref_amp
 xcore VSS VA VB VTOP TAIL OUTA OUTB
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 
 + ninvref_core
-xtrim VDD VDDD VSS PB VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xtrim VDD VDDD VSS PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 
 + VREF ninvref_trim
 

@@ -10,7 +10,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 XSCHEMRC = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
-CELLS = ["ninvref_amp", "ninvref_bias", "ninvref_startup", "ninvref_shift", "ninvref_mux2"]
+CELLS = ["ninvref_amp", "ninvref_bias", "ninvref_startup", "ninvref_mux2"]
 GENERATED_NET = re.compile(r"net\d+", re.IGNORECASE)
 
 

@@ -1,4 +1,4 @@
-* Netlist that xschem wrote from the label-grid schematic of ninvref_amp, before the schematic was redrawn with wires
+* Netlist that xschem wrote from the label-grid schematic of ninvref_amp, before the schematic was redrawn with wires, with the changes made by hand since: the second stage's MS in four fingers
 .subckt ninvref_amp VDD VSS TAIL OUTA OUTB VG PB
 *.PININFO VDD:B VSS:B TAIL:B OUTA:B OUTB:B VG:O PB:I
 XMT_1 TAIL PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
@@ -19,7 +19,7 @@ XMLA_7 OUTA OUTA NLA_4 VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
 XMLA_8 NLA_4 OUTA VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
 XMLB_7 OUTB OUTA NLB_4 VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
 XMLB_8 NLB_4 OUTA VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
-XMS_1 VG OUTB NMS VSS sg13_hv_nmos w=40u l=2u ng=1 m=1
+XMS_1 VG OUTB NMS VSS sg13_hv_nmos w=40u l=2u ng=4 m=1
 XRS_1 NMS NRS_1 VSS rppd w=2e-6 l=80u m=1 b=0
 XRS_2 NRS_1 NRS_2 VSS rppd w=2e-6 l=80u m=1 b=0
 XRS_3 NRS_2 VSS VSS rppd w=2e-6 l=80u m=1 b=0
