@@ -150,3 +150,20 @@ core-rc: netlists layout
 	signoff extract signoff/ninvref_core.toml
 	python3 tools/core_rc.py build/core_rc/ninvref_core.spice; status=$$?; \
 	  signoff sim build/core_rc/ninvref.toml tc --corner tt --samples 0 -j 1 --out build/core_rc/tc || status=1; exit $$status
+
+# Block benches (benches/blocks/) at tt, slow and fast, run by hand and never in CI.
+# Each bench prints its figures, and stops with a message when a code misses its tap, a
+# step does not settle, a shifter does not flip or the bias does not restart. trim_flip
+# also runs at its worst point, slow at VDD = 3.6 V.
+BLOCKS_OUT := build/blocks
+.PHONY: blocks
+blocks: netlists
+	@failed=0; \
+	signoff sim benches/blocks/bias.toml bias_alone bias_ramp --corner tt,slow,fast --at tramp=10u,1m \
+	  --out $(BLOCKS_OUT)/bias -j 2 || failed=1; \
+	signoff sim benches/blocks/bias.toml bias_brownout --corner tt,slow,fast --out $(BLOCKS_OUT)/brownout -j 2 || failed=1; \
+	signoff sim benches/blocks/core.toml core_loop core_tc core_psrr --corner tt,slow,fast --out $(BLOCKS_OUT)/core -j 2 || failed=1; \
+	signoff sim benches/blocks/trim.toml trim_codes trim_settle trim_novddd trim_leak trim_flip --corner tt,slow,fast \
+	  --out $(BLOCKS_OUT)/trim -j 2 || failed=1; \
+	signoff sim benches/blocks/trim.toml trim_flip --corner slow --at vdd=3.6 --out $(BLOCKS_OUT)/trim_flip_worst || failed=1; \
+	exit $$failed

@@ -2,7 +2,7 @@
 .include $ROOT/benches/blocks/bias_standin.sp
 
 * up in 10 us, down to {dip} at 50 us, back at 70 us; both edges take {edge}
-.param edge=1u dip=1.2
+.param edge=1u dip=0.8
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd} 50u {vdd} {50u+edge} {dip} {70u+edge} {dip} {70u+2*edge} {vdd})
 
 xbias vdd 0 pb ninvref_bias

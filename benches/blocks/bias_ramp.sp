@@ -127,5 +127,9 @@ echo "kick_ua = $&kick_ua"
 echo "vg_dip_mv = $&vg_dip_mv"
 echo "max_vgs_v = $&max_vgs_v"
 echo "max_vds_v = $&max_vds_v"
+if max_vgs_v > 3.3 or max_vds_v > 3.3
+  echo "bias_ramp: a start-up or bias device above the kit's 3.3 V rating"
+  quit 1
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * trim_codes: VREF against the selected tap over all 32 codes, one code each 5 us
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/benches/blocks/trim_string.sp
+.include $ROOT/benches/blocks/trim_feed.sp
 
 .param slot=5u
 
@@ -61,7 +62,10 @@ rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4
+* PB and VG from the stand-in core
+xfeed vdd 0 pb vg trim_feed
+
+xdut vdd vddd 0 pb vg trim0 trim1 trim2 trim3 trim4
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + vref ninvref_trim
@@ -102,5 +106,9 @@ let worst_uv = worst * 1e6
 echo "step_mv = $&step_mv"
 echo "worst_error_uv = $&worst_uv"
 echo "wrong_codes = $&wrong"
+if wrong > 0
+  echo "trim_codes: $&wrong codes missed their tap"
+  quit 1
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * trim_leak: VREF against an unloaded copy of the string, every code, for the tree's leakage
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/benches/blocks/trim_string.sp
+.include $ROOT/benches/blocks/trim_feed.sp
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -39,7 +40,11 @@ rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4
+* PB and VG from the stand-in core, on its own probe so that the trim block's draw can be read
+vfeed_supply vdd vdd_feed 0
+xfeed vdd_feed 0 pb vg trim_feed
+
+xdut vdd vddd 0 pb vg trim0 trim1 trim2 trim3 trim4
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + vref ninvref_trim
@@ -79,10 +84,10 @@ while index < 32
     let wrong = wrong + 1
   end
   if index = 15
-    let idd_code_minus1_na = -i(vdd) * 1e9
+    let idd_code_minus1_na = -(i(vdd) + i(vfeed_supply)) * 1e9
   end
   if index = 16
-    let idd_code0_na = -i(vdd) * 1e9
+    let idd_code0_na = -(i(vdd) + i(vfeed_supply)) * 1e9
   end
   destroy all
   let index = index + 1
@@ -93,5 +98,9 @@ echo "leak_error_uv = $&leak_error_uv"
 echo "wrong_codes = $&wrong"
 echo "idd_code0_na = $&idd_code0_na"
 echo "idd_code_minus1_na = $&idd_code_minus1_na"
+if wrong > 0
+  echo "trim_leak: $&wrong codes missed their tap"
+  quit 1
+end
 .endc
 .end

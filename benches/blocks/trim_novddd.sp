@@ -1,6 +1,7 @@
 * trim_novddd: VREF sits at TAP16 while VDDD is 0 V, before and after the core supply has been up
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/benches/blocks/trim_string.sp
+.include $ROOT/benches/blocks/trim_feed.sp
 
 * VDD ramps up in 10 us. VDDD comes up at 40 us with code 0,
 * code -1 is loaded at 70 us, and VDDD with its pins falls to 0 V at 100 us.
@@ -53,7 +54,10 @@ rtrim2 code trim2 1k
 rtrim3 code trim3 1k
 rtrim4 code trim4 1k
 
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4
+* PB and VG from the stand-in core
+xfeed vdd 0 pb vg trim_feed
+
+xdut vdd vddd 0 pb vg trim0 trim1 trim2 trim3 trim4
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + vref ninvref_trim
@@ -97,5 +101,18 @@ echo "tap_vdd_only = $&tap_vdd_only"
 echo "tap_code0 = $&tap_code0"
 echo "tap_code_minus1 = $&tap_code_minus1"
 echo "tap_vddd_lost = $&tap_vddd_lost"
+
+* half a step off the expected tap is a wrong code
+let wrong = 0
+if abs(tap_vdd_only - 16) > 0.5 or abs(tap_code0 - 16) > 0.5
+  let wrong = wrong + 1
+end
+if abs(tap_code_minus1 - 15) > 0.5 or abs(tap_vddd_lost - 16) > 0.5
+  let wrong = wrong + 1
+end
+if wrong > 0
+  echo "trim_novddd: VREF away from its expected tap"
+  quit 1
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * trim_settle: VREF settling to 0.1 % after a code load, with 10 pF and the string's own impedance
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/benches/blocks/trim_string.sp
+.include $ROOT/benches/blocks/trim_feed.sp
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -60,7 +61,10 @@ rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4
+* PB and VG from the stand-in core
+xfeed vdd 0 pb vg trim_feed
+
+xdut vdd vddd 0 pb vg trim0 trim1 trim2 trim3 trim4
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + vref ninvref_trim
@@ -83,6 +87,10 @@ while step < 3
   let stop = start + 29.9u
   let final = -1
   meas tran final find v(vref) at=$&stop
+  if final < 0
+    echo "trim_settle: no final value for the step at $&start"
+    quit 1
+  end
   let band = 1m * final
   let error = abs(v(vref) - final)
   let settled = -1
@@ -118,5 +126,9 @@ let settle_us = worst * 1e6
 echo "settle_us = $&settle_us"
 echo "unsettled_steps = $&failed"
 echo "wrong_codes = $&wrong"
+if failed > 0 or wrong > 0
+  echo "trim_settle: $&failed steps unsettled, $&wrong codes missed their tap"
+  quit 1
+end
 .endc
 .end
