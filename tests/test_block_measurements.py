@@ -1,4 +1,4 @@
-"""The measurement of the trim_settle block bench on records whose answer is known by hand."""
+"""The measurements of the trim_settle and trim_flip block benches on records whose answer is known by hand."""
 import math
 import os
 
@@ -48,3 +48,35 @@ def test_missing_output_fails(tmp_path):
     code, figures, stdout = run_case("trim_settle_no_vref.sp", tmp_path)
     assert code != 0
     assert "settle_us" not in figures
+
+
+# shifter flips at the detector's release
+
+def test_known_flips(tmp_path):
+    code, figures, _ = run_case("trim_flip_known.sp", tmp_path)
+    assert code == 0
+    # OK passes half of VDDT where VDDD is 0.9 V, and the flips run 10 mV above it
+    assert float(figures["release_v"]) == pytest.approx(0.9, abs=1e-3)
+    assert float(figures["flip_vddd_v"]) == pytest.approx(0.91, abs=1e-3)
+    # bit 2 is the slowest (50 ns RC): 50 ns * ln 2, and twice that in the plain run
+    for name in ("margin_rise_ns", "margin_fall_ns"):
+        assert float(figures[name]) == pytest.approx(50 * math.log(2), rel=0.02)
+    for name in ("rise_ns", "fall_ns"):
+        assert float(figures[name]) == pytest.approx(100 * math.log(2), rel=0.02)
+    assert float(figures["failed_flips"]) == 0
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("trim_flip_no_release.sp", "trim_flip: OK never rose on the VDDD ramp"),
+    ("trim_flip_stuck.sp", "trim_flip: 8 flips failed"),
+])
+def test_rejected_flips(tmp_path, name, reason):
+    code, figures, stdout = run_case(name, tmp_path)
+    assert code != 0
+    assert reason in stdout
+
+
+@pytest.mark.parametrize("name", ["trim_flip_known.sp", "trim_flip_no_release.sp", "trim_flip_stuck.sp"])
+def test_flip_bench_uses_the_tested_measurement(name):
+    assert control(os.path.join(ROOT, "benches", "blocks", "trim_flip.sp")) == \
+        control(os.path.join(CASES, name))
