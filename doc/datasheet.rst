@@ -287,7 +287,7 @@ column is the specification's, or our own for the rows that
      - us
      - at most 50
      - core extracted, other cells schematic
-   * - from the clock edge that loads code -1 until VREF stays within 0.1 % of TAP15, about a sixth of a code step (the trim block bench settles steps of up to 31 codes to 0.1 % in 5 to 7 us) (regload_settle)
+   * - from the clock edge that loads code -1 until VREF stays within 0.1 % of TAP15, about a sixth of a code step (the trim_settle block bench settles steps of up to 31 codes to 0.1 % in 5.68 us at tt, 7.70 us at slow and 5.70 us at fast, ``make blocks`` on commit 1879b32) (regload_settle)
      - 1.327
      - 1.327
      - 1.505

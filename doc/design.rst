@@ -164,15 +164,17 @@ Trim path
 TRIM is two's complement. Code 0 selects TAP16, code -1 TAP15, -16 TAP0 and
 +15 TAP31. Each bit passes a level shifter from VDDD to VDD, and the tree of 31
 transmission-gate muxes takes the MSB's complement as its select. The shifter's
-cross-coupled PMOS are weak (0.3 um by 3 um), and in a transient at its worst
-point (ss, -40 C, VDD 3.6 V, VDDD 1.08 V) it still flips with seven of them in
-parallel, against the three required. A 100 um PMOS pull-up gated by VDDD holds
+cross-coupled PMOS are weak (0.3 um by 3 um). At its worst point (ss, -40 C,
+VDD 3.6 V, VDDD 0.997 V, 10 mV above the detector's release) every shifter
+still flips both ways with three of them in parallel, within 7.95 ns
+(trim_flip block bench, ``make blocks`` on commit 1879b32). A 100 um PMOS pull-up gated by VDDD holds
 the latch low while VDDD is absent, so the reference comes up at TAP16. It costs
 about 0.1 uA from VDD for each bit that is high.
 
 VREF is taken through the mux tree, which carries no DC current, so switch
-resistance never enters VREF. A code step settles to 0.1 % in 5 to 7 us with
-10 pF on VREF (trim block bench).
+resistance never enters VREF. A step of up to 31 codes settles to 0.1 % in
+5.68 to 7.70 us with 10 pF on VREF over tt, slow and fast (trim_settle block
+bench, ``make blocks`` on commit 1879b32).
 
 Error budget
 ------------

@@ -324,6 +324,23 @@ locked limits it includes.
        datasheet and ``signoff/pending``, with the chip's fill as their
        remedy.
      - flow.density_violations; flow_density in ``signoff/pending``
+   * - R37
+     - ``signoff sim benches/blocks/trim.toml trim_novddd --corner tt`` stopped
+       because ``signoff/target.spice`` was gone, and the trim decks still fed
+       ninvref_trim without PB and VG. The code-step settling and the
+       shifter's flip margin rested on these benches, and no target ran them.
+     - moderate
+     - The trim benches take PB from the bias cell with its start-up and VG
+       from a 2/5 um PMOS diode on 0.2 uA (``benches/blocks/trim_feed.sp``).
+       trim_flip first finds VDDD where the detector releases and flips every
+       shifter 10 mV above it. Each block bench stops on a missed tap, an
+       unsettled step, a failed flip or a failed restart, and ``make blocks``
+       runs all eleven at tt, slow and fast, with trim_flip again at slow and
+       3.6 V, by hand and never in CI. bias_brownout now dips to 0.8 V,
+       because at 1.2 V the bias kept running and there was nothing to
+       restart.
+     - ``make blocks``; tests/test_block_measurements.py (the measurements
+       of trim_settle and trim_flip on known records)
    * - R38
      - The brownout bench took its settled value from its own transient, so
        a start into a wrong state would have set its own reference.
