@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the ninvref benches, from the tables their decks write.
 
-Usage: figures.py trim|tc|line|settle|stress|meter [RUN_FOLDER]
+Usage: figures.py trim|tc|line|settle|stress|meter|sequence [RUN_FOLDER]
 
 The folder defaults to $SIGNOFF_DIR. Each deck writes whitespace-separated
 tables there; this script prints the figures as "name = value" and exits
@@ -430,8 +430,110 @@ def run_stress(folder, kept_blocks=KEPT_BLOCKS, rail=VDDT):
     return figures
 
 
+# power-up sequences: VDD's level and the delay after it from which VREF is judged,
+# and how long VREF must stay settled before the record ends
+SEQUENCE_LEVEL = 2.3
+SEQUENCE_DELAY = 50e-6
+SEQUENCE_TOLERANCE = 0.01
+SEQUENCE_HOLD = 20e-6
+# lowest VDDT at which a crossing of OK is counted
+SEQUENCE_RAIL = 1.0
+# sequence 5 drops VDDD with VDD held, so OK falls and VREF returns to code 0
+FALLING_SEQUENCES = (5,)
+
+
+def crossings(times, values, level, rising, counted=None):
+    """Every time at which values cross level in one direction, interpolated
+    between points, leaving out those that end on a point where counted is false."""
+    found = []
+    for index in range(1, len(times)):
+        if counted is not None and not counted[index]:
+            continue
+        before, now = values[index - 1] - level, values[index] - level
+        if (rising and before < 0 <= now) or (not rising and before >= 0 > now):
+            fraction = before / (before - now)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def sequence_figures(times, vdd, vref, ok, vddt, held, target, falling):
+    """VREF through one power-up sequence, judged in two parts around the
+    release, the last time OK crosses half of VDDT (rising, or falling when
+    falling is set). Before the release VREF holds `held`; after it VREF stays
+    between held and target and settles within 1 % of target. A release
+    earlier than 50 us after VDD passes 2.3 V is judged from then.
+
+    OK can pulse high while the core starts, before TAP0 has risen, so the
+    last crossing is taken; a pulse inside the held part shows in hold_pct.
+    """
+    length = len(times)
+    if length < 10:
+        raise BenchError(f"the record holds {length} points")
+    if any(len(record) != length for record in (vdd, vref, ok, vddt)):
+        raise BenchError("the records differ in length")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("time does not increase")
+    if vdd[0] >= SEQUENCE_LEVEL:
+        raise BenchError(f"VDD starts above {SEQUENCE_LEVEL} V")
+    supply = crossings(times, vdd, SEQUENCE_LEVEL, True)
+    if not supply:
+        raise BenchError(f"VDD never passes {SEQUENCE_LEVEL} V")
+    start = supply[0] + SEQUENCE_DELAY
+
+    # OK follows VDDT by leakage while the rail is low, so those crossings do not count
+    margin = [good - rail / 2 for good, rail in zip(ok, vddt)]
+    releases = crossings(times, margin, 0.0, not falling, [rail >= SEQUENCE_RAIL for rail in vddt])
+    if not releases:
+        raise BenchError(f"OK never {'falls' if falling else 'rises'} through half of VDDT")
+    release = releases[-1]
+
+    judged = max(release, start)
+    if times[-1] <= judged:
+        raise BenchError("the record ends before VREF can be judged")
+    hold = [abs(value - held) for time, value in zip(times, vref) if start <= time < release]
+    low, high = min(held, target), max(held, target)
+    after = [index for index, time in enumerate(times) if time >= judged]
+    outside = max(max(low - vref[index], vref[index] - high, 0.0) for index in after)
+
+    band = SEQUENCE_TOLERANCE * abs(target)
+    away = [index for index in after if abs(vref[index] - target) > band]
+    if away and away[-1] == length - 1:
+        raise BenchError(f"the record ends at {vref[-1]:.6g} V, outside {SEQUENCE_TOLERANCE:.0%} of {target:.6g} V")
+    settled = times[away[-1] + 1] if away else judged
+    if times[-1] - settled < SEQUENCE_HOLD:
+        raise BenchError("the record ends before VREF has held its band long enough")
+    return {
+        "hold_pct": 100 * max(hold, default=0.0) / abs(held),
+        "band_pct": 100 * outside / abs(target),
+        "settle_us": 1e6 * (settled - judged),
+        "release_us": 1e6 * release,
+    }
+
+
+def run_sequence(folder):
+    """The sequence deck writes the sequence, the code and VREF at code 0 and
+    at the row's code from operating points, then the transient record."""
+    rows = read_table(os.path.join(folder, "sequence_dc.txt"), 4)
+    if len(rows) != 1:
+        raise BenchError("sequence_dc.txt: expected one line")
+    sequence, code, vref_code0, vref_final = rows[0]
+    if sequence != round(sequence) or not 1 <= sequence <= 5:
+        raise BenchError(f"sequence_dc.txt: no sequence {sequence:g}")
+    if code != round(code) or round(code) not in CODES:
+        raise BenchError(f"sequence_dc.txt: no code {code:g}")
+    low, high = VREF_BAND
+    for name, value in (("code 0", vref_code0), (f"code {code:g}", vref_final)):
+        if not low <= value <= high:
+            raise BenchError(f"VREF {value:.4f} V at {name} is outside {low} to {high} V, not conducting")
+    records = list(zip(*read_table(os.path.join(folder, "sequence_tran.txt"), 6)))
+    times, vdd, _, vref, ok, vddt = records
+    falling = round(sequence) in FALLING_SEQUENCES
+    held, target = (vref_final, vref_code0) if falling else (vref_code0, vref_final)
+    return sequence_figures(times, vdd, vref, ok, vddt, held, target, falling)
+
+
 COMMANDS = {"trim": run_trim, "tc": run_tc, "line": run_line, "settle": run_settle, "stress": run_stress,
-            "meter": run_meter}
+            "meter": run_meter, "sequence": run_sequence}
 
 
 def main(argv):

@@ -466,3 +466,211 @@ def test_run_meter_from_files(tmp_path):
     os.remove(os.path.join(tmp_path, "meter_loaded.txt"))
     with pytest.raises(figures.BenchError):
         figures.run_meter(str(tmp_path))
+
+
+# power-up sequences
+
+CODE0, CODE15, CODE_LOW = 1.04, 1.10, 0.95
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def sequence_record(held=CODE0, target=CODE15, ramp=1e-3, rise=800e-6, fall=None, settle=5e-6,
+                    end=1.15e-3, step=1e-6):
+    """VDD ramps to 3.3 V, VDDT follows it up to 3.0 V, and OK goes from 0 to
+    VDDT over 2 us centred on rise (and back centred on fall). VREF holds
+    `held` until the release, sits 2 % off `target` for `settle`, then holds target."""
+    times = [step * index for index in range(int(round(end / step)) + 1)]
+    vdd = [min(3.3, 3.3 * time / ramp) for time in times]
+    vddt = [min(3.0, supply) for supply in vdd]
+    ok, vref = [], []
+    release = rise if fall is None else fall
+    for index, (time, rail) in enumerate(zip(times, vddt)):
+        level = min(1.0, max(0.0, (index - round(rise / step)) * step / 2e-6 + 0.5))
+        if fall is not None:
+            level = min(level, min(1.0, max(0.0, (round(fall / step) - index) * step / 2e-6 + 0.5)))
+        ok.append(rail * level)
+        # by point number, so that rounding in time moves no edge
+        if index < round(release / step):
+            vref.append(held)
+        elif index < round((release + settle) / step):
+            vref.append(target * 1.02 if target > held else target * 0.98)
+        else:
+            vref.append(target)
+    return times, vdd, vref, ok, vddt
+
+
+def at(times, moment):
+    return min(range(len(times)), key=lambda index: abs(times[index] - moment))
+
+
+def test_sequence_known_answer():
+    times, vdd, vref, ok, vddt = sequence_record()
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
+    assert result["hold_pct"] == pytest.approx(0.0)
+    # the 2 % overshoot lies above the final value
+    assert result["band_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert result["settle_us"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_sequence_passing_record_with_a_small_hold_error():
+    times, vdd, vref, ok, vddt = sequence_record()
+    # VREF passes through the band, then overshoots by 0.5 % and settles 3 us after the release
+    for index in range(at(times, 800e-6), at(times, 803e-6)):
+        vref[index] = 1.07
+    for index in range(at(times, 803e-6), at(times, 806e-6)):
+        vref[index] = CODE15 * 1.005
+    # VDD passes 2.3 V at 697 us: a step at 740 us is before the window, one at 760 us inside
+    vref[at(times, 740e-6)] = 0.9
+    vref[at(times, 760e-6)] = CODE0 * 1.004
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["hold_pct"] == pytest.approx(0.4, abs=1e-9)
+    assert result["band_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert result["settle_us"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_sequence_visit_to_another_tap():
+    times, vdd, vref, ok, vddt = sequence_record(held=CODE0, target=CODE_LOW)
+    # a tap 3 % below code -16 for 2 us, then back
+    vref[at(times, 801e-6)] = CODE_LOW * 0.97
+    vref[at(times, 802e-6)] = CODE_LOW * 0.97
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE_LOW, False)
+    assert result["band_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert result["band_pct"] > 1
+
+
+def test_sequence_band_worst_in_either_order():
+    for first, second in ((1.015, 0.97), (0.97, 1.015)):
+        times, vdd, vref, ok, vddt = sequence_record(settle=0.0)
+        vref[at(times, 820e-6)] = CODE15 * first if first > 1 else CODE0 - CODE15 * (1 - first)
+        vref[at(times, 830e-6)] = CODE15 * second if second > 1 else CODE0 - CODE15 * (1 - second)
+        result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+        assert result["band_pct"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_sequence_hold_worst_in_either_order():
+    for first, second in ((1.003, 0.992), (0.992, 1.003)):
+        times, vdd, vref, ok, vddt = sequence_record()
+        vref[at(times, 760e-6)] = CODE0 * first
+        vref[at(times, 780e-6)] = CODE0 * second
+        result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+        assert result["hold_pct"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_sequence_late_settle():
+    times, vdd, vref, ok, vddt = sequence_record(settle=30e-6)
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["settle_us"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_sequence_early_release_judged_from_50_us():
+    # OK rises at 400 us, before VDD passes 2.3 V at 697 us; VREF is still 2 % off
+    # until 760 us, 13.03 us after the 747 us start
+    times, vdd, vref, ok, vddt = sequence_record(rise=400e-6, settle=360e-6)
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    start = 1e6 * (1e-3 * 2.3 / 3.3 + 50e-6)
+    assert result["release_us"] == pytest.approx(400.0, abs=1e-6)
+    assert result["hold_pct"] == 0.0
+    assert result["settle_us"] == pytest.approx(760 - start, abs=1e-6)
+    times, vdd, vref, ok, vddt = sequence_record(rise=400e-6, settle=5e-6)
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["settle_us"] == 0.0
+
+
+def test_sequence_falling_ok():
+    # VDD up in 10 us, OK up at 20 us and down at 900 us; VREF holds code 15, then returns to code 0
+    times, vdd, vref, ok, vddt = sequence_record(held=CODE15, target=CODE0, ramp=10e-6, rise=20e-6,
+                                                 fall=900e-6, settle=7e-6, end=1.2e-3)
+    vref[at(times, 500e-6)] = CODE15 * 0.994
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE15, CODE0, True)
+    assert result["release_us"] == pytest.approx(900.0, abs=1e-6)
+    assert result["hold_pct"] == pytest.approx(0.6, abs=1e-9)
+    assert result["band_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert result["settle_us"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_sequence_release_never_comes():
+    times, vdd, vref, ok, vddt = sequence_record(rise=2e-3)
+    with pytest.raises(figures.BenchError, match="OK never"):
+        figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    # OK rises but never drops
+    times, vdd, vref, ok, vddt = sequence_record(rise=20e-6, ramp=10e-6)
+    with pytest.raises(figures.BenchError, match="OK never"):
+        figures.sequence_figures(times, vdd, vref, ok, vddt, CODE15, CODE0, True)
+
+
+def test_sequence_fails_without_vdd_or_settling():
+    times, vdd, vref, ok, vddt = sequence_record()
+    with pytest.raises(figures.BenchError, match="VDD never"):
+        figures.sequence_figures(times, [2.2 * value / 3.3 for value in vdd], vref, ok, vddt,
+                                 CODE0, CODE15, False)
+    times, vdd, vref, ok, vddt = sequence_record(settle=1e-3)
+    with pytest.raises(figures.BenchError):
+        figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    times, vdd, vref, ok, vddt = sequence_record(settle=340e-6)
+    with pytest.raises(figures.BenchError, match="long enough"):
+        figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+
+
+def write_sequence(folder, record, dc="2 15 1.04 1.1\n"):
+    write(folder, "sequence_dc.txt", dc)
+    times, vdd, vref, ok, vddt = record
+    write(folder, "sequence_tran.txt", "".join(
+        f"{t:.12e} {s:.12e} 1.2 {v:.12e} {o:.12e} {r:.12e}\n" for t, s, v, o, r in zip(times, vdd, vref, ok, vddt)))
+
+
+def test_run_sequence_from_files(tmp_path):
+    write_sequence(tmp_path, sequence_record())
+    result = figures.run_sequence(str(tmp_path))
+    assert result["release_us"] == pytest.approx(800.0, abs=1e-3)
+    assert result["settle_us"] == pytest.approx(5.0, abs=1e-3)
+    # sequence 5 swaps the held value and the target
+    write_sequence(tmp_path, sequence_record(held=CODE15, target=CODE0, ramp=10e-6, rise=20e-6, fall=900e-6,
+                                             end=1.2e-3), dc="5 15 1.04 1.1\n")
+    assert figures.run_sequence(str(tmp_path))["release_us"] == pytest.approx(900.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dc", ["2 15 1.04\n", "2 15 0.02 1.1\n", "7 15 1.04 1.1\n", "2 15.5 1.04 1.1\n",
+                                "2 15 1.04 1.1\n2 15 1.04 1.1\n"])
+def test_run_sequence_refuses_bad_operating_points(tmp_path, dc):
+    write_sequence(tmp_path, sequence_record(), dc=dc)
+    with pytest.raises(figures.BenchError):
+        figures.run_sequence(str(tmp_path))
+
+
+def test_run_sequence_garbled_or_missing(tmp_path):
+    write(tmp_path, "sequence_dc.txt", "2 15 1.04 1.1\n")
+    assert figures.main(["figures.py", "sequence", str(tmp_path)]) == 1
+    with open(os.path.join(CASES, "sequence_garbled.txt")) as handle:
+        write(tmp_path, "sequence_tran.txt", handle.read())
+    with pytest.raises(figures.BenchError):
+        figures.run_sequence(str(tmp_path))
+    write_sequence(tmp_path, [values[:5] for values in sequence_record()])
+    with pytest.raises(figures.BenchError, match="points"):
+        figures.run_sequence(str(tmp_path))
+
+
+def test_sequence_takes_the_last_rise_of_ok():
+    # a pulse of OK at 500 us, before the window, is passed over
+    times, vdd, vref, ok, vddt = sequence_record()
+    for index in range(at(times, 500e-6), at(times, 510e-6)):
+        ok[index] = vddt[index]
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
+    # one inside it moves VREF to the final code and shows in the held part
+    times, vdd, vref, ok, vddt = sequence_record()
+    for index in range(at(times, 760e-6), at(times, 770e-6)):
+        ok[index] = vddt[index]
+        vref[index] = CODE15
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
+    assert result["hold_pct"] == pytest.approx(100 * (CODE15 / CODE0 - 1), abs=1e-9)
+
+
+def test_sequence_leaves_out_ok_on_a_low_rail():
+    # OK at VDDT while the rail is under 1 V, then low for good
+    times, vdd, vref, ok, vddt = sequence_record(rise=2e-3)
+    for index in range(at(times, 200e-6)):
+        ok[index] = vddt[index]
+    with pytest.raises(figures.BenchError, match="OK never"):
+        figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
