@@ -456,15 +456,32 @@ def crossings(times, values, level, rising, counted=None):
     return found
 
 
+def first_release(times, vref, margin, counted):
+    """The rise of OK that releases the code. OK can pulse while the core
+    starts, and chatter for a microsecond as the shifters pull VDDT down at
+    the release, so the release is the first rise after VREF first conducts,
+    or the last rise before that if OK is already high then."""
+    low, high = VREF_BAND
+    on = next((index for index, value in enumerate(vref) if low <= value <= high), None)
+    if on is None:
+        raise BenchError(f"VREF never reaches {low} to {high} V, not conducting")
+    rises = crossings(times, margin, 0.0, True, counted)
+    if margin[on] > 0 and counted[on]:
+        before = [time for time in rises if time <= times[on]]
+        if before:
+            return before[-1]
+    after = [time for time in rises if time > times[on]]
+    if not after:
+        raise BenchError("OK never rises through half of VDDT")
+    return after[0]
+
+
 def sequence_figures(times, vdd, vref, ok, vddt, held, target, falling):
     """VREF through one power-up sequence, judged in two parts around the
-    release, the last time OK crosses half of VDDT (rising, or falling when
-    falling is set). Before the release VREF holds `held`; after it VREF stays
+    release, where OK crosses half of VDDT (rising, or falling when falling
+    is set). Before the release VREF holds `held`; after it VREF stays
     between held and target and settles within 1 % of target. A release
     earlier than 50 us after VDD passes 2.3 V is judged from then.
-
-    OK can pulse high while the core starts, before TAP0 has risen, so the
-    last crossing is taken; a pulse inside the held part shows in hold_pct.
     """
     length = len(times)
     if length < 10:
@@ -482,10 +499,15 @@ def sequence_figures(times, vdd, vref, ok, vddt, held, target, falling):
 
     # OK follows VDDT by leakage while the rail is low, so those crossings do not count
     margin = [good - rail / 2 for good, rail in zip(ok, vddt)]
-    releases = crossings(times, margin, 0.0, not falling, [rail >= SEQUENCE_RAIL for rail in vddt])
-    if not releases:
-        raise BenchError(f"OK never {'falls' if falling else 'rises'} through half of VDDT")
-    release = releases[-1]
+    counted = [rail >= SEQUENCE_RAIL for rail in vddt]
+    if falling:
+        # the drop comes after the start, where VREF is judged at the final code
+        releases = [time for time in crossings(times, margin, 0.0, False, counted) if time >= start]
+        if not releases:
+            raise BenchError("OK never falls through half of VDDT")
+        release = releases[0]
+    else:
+        release = first_release(times, vref, margin, counted)
 
     judged = max(release, start)
     if times[-1] <= judged:

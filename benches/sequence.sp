@@ -116,7 +116,9 @@ if known eq 0
   quit 1
 end
 
-* as in startup: a thousandth of the fastest ramp, at most 200 ns
+* As in startup, at most a thousandth of the ramp and 200 ns, where the ramp is
+* the slow edge that the sequence judges. Sized from the 10 us edges of
+* sequences 3 and 5 instead, a run takes about 20 minutes (doc/design.rst).
 let limit = ramp / 1000
 if limit > 200e-9
   let limit = 200e-9

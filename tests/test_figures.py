@@ -650,21 +650,50 @@ def test_run_sequence_garbled_or_missing(tmp_path):
         figures.run_sequence(str(tmp_path))
 
 
-def test_sequence_takes_the_last_rise_of_ok():
-    # a pulse of OK at 500 us, before the window, is passed over
+def test_sequence_passes_over_a_pulse_while_the_core_starts():
+    # OK pulses at 300 us while VREF is still at 0.5 V
     times, vdd, vref, ok, vddt = sequence_record()
-    for index in range(at(times, 500e-6), at(times, 510e-6)):
+    for index in range(at(times, 450e-6)):
+        vref[index] = 0.5
+    for index in range(at(times, 400e-6), at(times, 410e-6)):
         ok[index] = vddt[index]
     result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
     assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
-    # one inside it moves VREF to the final code and shows in the held part
+
+
+def test_sequence_release_before_the_core_conducts():
+    # OK rises at 400 us and stays high; VREF reaches the band only at 450 us
+    times, vdd, vref, ok, vddt = sequence_record(rise=400e-6)
+    for index in range(at(times, 450e-6)):
+        vref[index] = 0.5
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(400.0, abs=1e-6)
+    assert result["settle_us"] == 0.0
+
+
+def test_sequence_chatter_at_the_release():
+    # OK drops for 2 us just after the release; VREF stays inside the band
+    times, vdd, vref, ok, vddt = sequence_record(settle=0.0)
+    for index in range(at(times, 801e-6), at(times, 803e-6)):
+        ok[index] = 0.0
+        vref[index] = 1.07
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
+    assert result["hold_pct"] == 0.0
+    assert result["band_pct"] == 0.0
+    assert result["settle_us"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_sequence_early_pulse_shows_in_the_settling():
+    # a pulse at 760 us moves VREF to the final code and back until the release at 800 us
     times, vdd, vref, ok, vddt = sequence_record()
     for index in range(at(times, 760e-6), at(times, 770e-6)):
         ok[index] = vddt[index]
         vref[index] = CODE15
     result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
-    assert result["release_us"] == pytest.approx(800.0, abs=1e-6)
-    assert result["hold_pct"] == pytest.approx(100 * (CODE15 / CODE0 - 1), abs=1e-9)
+    # OK steps between the points at 759 and 760 us
+    assert result["release_us"] == pytest.approx(759.5, abs=0.01)
+    assert result["settle_us"] == pytest.approx(805 - 759.5, abs=0.01)
 
 
 def test_sequence_leaves_out_ok_on_a_low_rail():
