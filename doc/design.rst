@@ -703,3 +703,80 @@ first instant, because the step is only 5.7 mV.
 The planted fault resets the register to 16, the number of the middle tap,
 which in two's complement is code -16. The logic bench fails six checks on it,
 three in each view.
+
+Power-up sequence rows
+----------------------
+
+The VDDD-good detector holds every select at code 0 (TAP16) until VDDD passes
+its rising threshold, so VREF first settles at the code-0 value and then moves
+once to the trimmed code. The sequence bench (``benches/sequence.sp``) runs
+this through five orders of the two supplies, at codes -16 and +15, with each
+TRIM pin driven at VDDD through 1 kOhm so that a set bit follows VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seq
+     - VDD
+     - VDDD
+     - rows
+   * - 1
+     - 0 V to {vdd} in 10 ms
+     - with VDD
+     - seq10_hold, seq10_band, seq10_settle (slow, 3.6 V)
+   * - 2
+     - 0 V to {vdd} in 1 ms
+     - with VDD
+     - seq_hold, seq_band, seq_settle
+   * - 3
+     - 0 V to {vdd} in 10 us
+     - 0 V to {vddd} in 1 ms, from 110 us
+     - the same
+   * - 4
+     - 0 V to {vdd} in 1 ms
+     - {vddd} from the start
+     - the same
+   * - 5
+     - 0 V to {vdd} in 10 us
+     - with VDD, then down to 0 V in 1 ms from 300 us
+     - the same
+
+The deck solves two operating points at the row's supply and temperature, one
+at code 0 and one at the row's code, and stops unless both give VREF between
+0.9 and 1.2 V. It then runs the transient from discharged nodes and writes
+VDD, VDDD, VREF, OK and VDDT. ``figures.py sequence`` takes the release where
+OK crosses half of VDDT and prints four figures:
+
+- hold_pct, the largest distance of VREF from the value it holds before the
+  release, from 50 us after VDD passes 2.3 V, in % of that value,
+- band_pct, the largest distance of VREF outside the band between the two
+  operating points after the release, in % of the value it moves to (0 inside),
+- settle_us, the time from the release until VREF stays within 1 % of the
+  value it moves to,
+- release_us, the time of the release.
+
+In sequence 5 the roles swap. VREF holds the row's code until OK falls and
+then returns to code 0. Where the release comes earlier than 50 us after VDD
+passes 2.3 V (sequence 4, and the ramps at slow, where VDD ends at 2.3 V),
+the band and the settling are judged from that moment, and settle_us is 0 if
+VREF is already within 1 % then. The rows hold hold_pct and band_pct to 1 %
+and settle_us to 10 us.
+
+OK does not simply rise once. It pulses for about 11 us while the core starts
+(sequence 2 at slow, code +15, from 592 to 603 us with VDD at 1.36 V and VDDD
+at 0.64 V), because the detector's tail runs before TAP0 has risen. At the
+release the shifters draw VDDT from about 2.5 V down to 1.6 V at tt, and with
+code -16 OK drops for 0.3 us and rises again. The measurement therefore takes
+the first rise of OK after VREF first reaches 0.9 V, or the last rise before
+then if OK is already high, and it counts no crossing while VDDT is below
+1 V. A later fall of OK shows in settle_us and band_pct. In sequence 5 the
+drop is the first fall of OK after the judged part begins.
+
+The step is limited as in the startup bench, to a thousandth of the ramp and
+at most 200 ns, where the ramp is the slow edge that the sequence judges
+(10 ms or 1 ms). Sized from the 10 us edges of sequences 3 and 5 instead
+(10 ns), sequence 5 at slow and code +15 took 21 minutes against 108 s and
+gave hold_pct 0.084 against 0.082 %, settle_us 2.91 against 3.03 us and the
+same release at 416.0 us (``signoff sim signoff/ninvref.toml sequence --corner
+slow --samples 0 --at seq=5 --at code=15`` on commit 7eb1b07, with the limit
+changed in a copy of the deck).
