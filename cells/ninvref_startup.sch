@@ -14,6 +14,10 @@ at LIMIT: 25 to 140 nA from 2.3 to 3.6 V} 130 -280 0 0 0.2 0.2 {}
 T {0.15 pF lifts KICK on a fast supply
 ramp, before MP2's channel has formed;
 bottom plate on VDD} 560 -330 0 0 0.2 0.2 {}
+T {C3, as large as C1: a 100 ns return
+from a dip lifts KICK only about half
+its step, under MN2's threshold while
+the core still runs} 360 -40 0 0 0.2 0.2 {}
 T {current-limited kick} 540 -610 0 0 0.25 0.25 {}
 T {diode of the kick mirror} 130 -80 0 0 0.2 0.2 {}
 T {20 times MN1: 0.4 to 2.4 uA,
@@ -22,6 +26,9 @@ T {same kick into the bias diode} 940 -110 0 0 0.2 0.2 {}
 T {PB kick taken back out of the sensed current} 1240 -610 0 0 0.25 0.25 {}
 T {PB unit, carries the bias current
 plus the PB kick} 1430 -470 0 0 0.2 0.2 {}
+T {diode in its own well on STACK: while the
+kick cancels MP3, STACK stays a threshold
+above CANCEL, so MP3 keeps VDS under 3.3 V} 1430 -330 0 0 0.2 0.2 {}
 T {cascode: STACK sits near VDD once
 released, MN4 sees at most 2.5 V
 at 3.6 V} 1430 -230 0 0 0.2 0.2 {}
@@ -85,9 +92,17 @@ N 1320 30 1320 120 {lab=VSS}
 N 1320 0 1330 0 {lab=VSS}
 N 1330 0 1330 120 {lab=VSS}
 N 1260 0 1280 0 {lab=KICK}
-N 1320 -340 1320 -230 {lab=STACK}
+N 1320 -340 1320 -330 {lab=STACK}
+N 1320 -270 1320 -250 {lab=FLOOR}
+N 1320 -250 1320 -230 {lab=FLOOR}
+N 1280 -300 1260 -300 {lab=FLOOR}
+N 1260 -300 1260 -250 {lab=FLOOR}
+N 1260 -250 1320 -250 {lab=FLOOR}
+N 1320 -300 1340 -300 {lab=STACK}
+N 1340 -300 1340 -340 {lab=STACK}
 N 1320 -170 1320 -30 {lab=CANCEL}
-N 1320 -340 1720 -340 {lab=STACK}
+N 1320 -340 1340 -340 {lab=STACK}
+N 1340 -340 1720 -340 {lab=STACK}
 N 1720 -340 1720 -290 {lab=STACK}
 N 1720 -260 1730 -260 {lab=VDD}
 N 1730 -540 1730 -260 {lab=VDD}
@@ -112,11 +127,15 @@ N 20 -410 20 -380 {lab=LIMIT}
 N 20 -380 20 -320 {lab=LIMIT}
 N -200 120 -80 120 {lab=VSS}
 N 30 -540 440 -540 {lab=VDD}
-N 20 -140 440 -140 {lab=KICK}
+N 20 -140 340 -140 {lab=KICK}
+N 340 -140 440 -140 {lab=KICK}
+N 340 -140 340 -70 {lab=KICK}
+N 340 -10 340 120 {lab=VSS}
 N -80 120 20 120 {lab=VSS}
 N 20 120 30 120 {lab=VSS}
 N 20 -140 20 -80 {lab=KICK}
-N 30 120 620 120 {lab=VSS}
+N 30 120 340 120 {lab=VSS}
+N 340 120 620 120 {lab=VSS}
 N 620 120 630 120 {lab=VSS}
 N 440 -140 560 -140 {lab=KICK}
 N 630 120 920 120 {lab=VSS}
@@ -140,10 +159,12 @@ C {iopin.sym} 920 -480 0 0 {name=p4 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2[1:20] l=10u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 440 -300 2 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -40 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN4 l=2u w=11u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -260 0 0 {name=MP4 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -153,7 +174,8 @@ C {lab_wire.sym} 20 -350 0 1 {name=l1 lab=LIMIT}
 C {lab_wire.sym} 200 -140 0 0 {name=l2 lab=KICK}
 C {lab_pin.sym} 1260 -200 0 0 {name=l3 lab=LIMIT}
 C {lab_pin.sym} 1260 0 0 0 {name=l4 lab=KICK}
-C {lab_wire.sym} 1320 -290 0 1 {name=l5 lab=STACK}
+C {lab_wire.sym} 1320 -380 0 1 {name=l5 lab=STACK}
+C {lab_wire.sym} 1320 -240 0 1 {name=l10 lab=FLOOR}
 C {lab_wire.sym} 1320 -100 0 1 {name=l6 lab=CANCEL}
 C {lab_pin.sym} 1660 -260 0 0 {name=l7 lab=VG}
 C {lab_wire.sym} 1720 -170 0 1 {name=l8 lab=SENSE}

@@ -32,21 +32,29 @@ Cells
    * - ninvref_startup
      - ``cells/ninvref_startup.sch``
      - VDD VSS VG PB
+   * - ninvref_rail
+     - ``spice/ninvref_rail.spice``
+     - VDD VSS PB VDDT NB
+   * - ninvref_vdddok
+     - ``spice/ninvref_vdddok.spice``
+     - VDD VDDT VDDD VSS PB NB REF OK
    * - ninvref_shift
-     - ``cells/ninvref_shift.sch``
-     - VDD VDDD VSS IN OUT OUTB
+     - ``spice/ninvref_shift.spice``
+     - VDDT VDDD VSS OK IN OUT OUTB
    * - ninvref_mux2
      - ``cells/ninvref_mux2.sch``
-     - VDD VSS A B S SB Y
+     - VDDT VSS A B S SB Y
    * - ninvref_trim
      - ``spice/ninvref_trim.spice`` (written by ``tools/make_trim_tree.py``)
-     - VDD VDDD VSS TRIM0 ... TRIM4 TAP0 ... TAP31 VREF
+     - VDD VDDD VSS PB TRIM0 ... TRIM4 TAP0 ... TAP31 VREF
    * - ninvref
      - ``spice/ninvref.spice``
      - VDD VSS VDDD TRIM0 ... TRIM4 VREF
 
 The core and the mirror are regular arrays, so a script types them out with a
-label on every pin. The other five leaf cells are drawn in xschem with wires,
+label on every pin. The rail, the detector and the shifter are hand-written
+SPICE subcircuits with the reason for each size beside the device. The other
+four leaf cells are drawn in xschem with wires,
 supplies at the top and ground at the bottom, and the reason for each size in a
 note beside its device. Their rppd instances carry the kit's resistance formula
 as an ``expr()`` value, because the xschem on this machine shows the kit's
@@ -154,27 +162,77 @@ more than a third of the trickle, so both the bias current and the core current
 must flow. There is no latch, and the kick returns after a brown-out. A second
 kick device, 10 % larger than the one on PB, removes the PB kick from the sensed
 current, since that kick flows in the bias diode and would otherwise pass for
-bias current. A 0.15 pF cmim lifts the kick on fast supply ramps before the
-trickle device has formed its channel. The settled kick leaks 0.3 nA at the fast
+bias current. While it does, STACK falls, and a PMOS diode in its own well
+(MP5) holds it a threshold above the cancelling branch so that MP3 stays
+under 3.3 V at VDD = 3.6 V. The trickle device is 20 series units of 0.35 by
+10 um in one well, inside the model card's length range. C1, 0.15 pF from
+KICK to VDD, lifts the kick on fast supply ramps before the trickle has
+charged KICK, and C3, as large, from KICK to VSS, halves C1's step, so that a
+100 ns return from a dip to 1.5 V leaves KICK under MN2's threshold while the
+core still runs (doc/failures.rst). The settled kick leaks 0.3 nA at the fast
 corner (bias_start bench).
 
 Trim path
 ---------
 
 TRIM is two's complement. Code 0 selects TAP16, code -1 TAP15, -16 TAP0 and
-+15 TAP31. Each bit passes a level shifter from VDDD to VDD, and the tree of 31
-transmission-gate muxes takes the MSB's complement as its select. The shifter's
-cross-coupled PMOS are weak (0.3 um by 3 um). At its worst point (ss, -40 C,
-VDD 3.6 V, VDDD 0.997 V, 10 mV above the detector's release) every shifter
-still flips both ways with three of them in parallel, within 7.95 ns
-(trim_flip block bench, ``make blocks`` on commit 1879b32). A 100 um PMOS pull-up gated by VDDD holds
-the latch low while VDDD is absent, so the reference comes up at TAP16. It costs
-about 0.1 uA from VDD for each bit that is high.
++15 TAP31. Each bit passes a level shifter from VDDD to the trim rail VDDT,
+and the tree of 31 transmission-gate muxes, on VDDT too, takes the MSB's
+complement as its select, so code 0 and a held shifter both pick TAP16.
 
 VREF is taken through the mux tree, which carries no DC current, so switch
 resistance never enters VREF. A step of up to 31 codes settles to 0.1 % in
 5.68 to 7.70 us with 10 pF on VREF over tt, slow and fast (trim_settle block
 bench, ``make blocks`` on commit 1879b32).
+
+Trim rail
+~~~~~~~~~
+
+The kit rates its HV MOS at 3.3 V between any two terminals, and the HV model
+card's safe-operating-area block gives 3.0 V. A shifter or mux between VSS and
+VDD would see 3.6 V, so ninvref_rail makes VDDT, which follows VDD and is held
+under 3.0 V. A PMOS of half a bias unit's W/L on PB feeds it about 1 uA, and
+three NMOS diodes of 2/1 um clamp it. Cold, the clamp stays nearly off at
+2.3 V, so VDDT follows VDD there and the mux NMOS keep enough drive for
+TAP31. A 20 by 20 um cmim holds the shifters' switching charge. The rail also
+mirrors PB into an NMOS diode (MPN 0.5/10, MNB 2/4) and hands the detector
+its bias NB, because a PMOS on PB with its source on VDDT would carry only
+picoamperes at 3.6 V.
+
+VDDD-good detector
+~~~~~~~~~~~~~~~~~~
+
+ninvref_vdddok compares VDDD with TAP0 on a PMOS pair whose tail, a sixteenth
+of a bias unit on PB, runs from VDD so that the current-limited rail does not
+feed it. MPA, on VDDD, is a quarter wider than MPB, so with both inputs near
+0 V OK stays low. While OK is high a third PMOS joins MPB's side, which sets
+the hysteresis. A mirror load, an NMOS gain stage loaded from NB and two
+inverters with 4 um long devices give OK and OKB on VDDT. The long inverters
+keep the crowbar current small while OK passes mid-rail, where it would
+otherwise pull the rail down (doc/failures.rst).
+
+OK rises with VDDD about 8 mV above TAP0 and falls about 12 mV below it.
+TAP0 is the code -16 tap, near 0.91 to 0.96 V over the corners, so both
+thresholds lie between the shifters' own switching point (about 0.82 V) and
+1.0 V, 80 mV under the lowest VDDD. If VDD dips far enough to stop the core,
+TAP0 falls while VDDD stays, so OK stays high and the trimmed code is kept
+through the dip. Before the core has started at power-up, the same holds
+while VDDD leads, so OK can pulse for some microseconds at VDD near 1.4 V. It
+drops as soon as TAP0 rises, long before VDD reaches 2.3 V, where the
+sequence rows begin to judge VREF.
+
+Shifter
+~~~~~~~
+
+While OK is low the shifter holds its latch at 0, and weak NMOS hold the TRIM
+pin, the input inverter's output and the middle nodes of its two PMOS stacks
+at VSS, so no node floats while VDDD is absent. Once OK rises, two NOR gates
+on VDDD set or reset the latch on VDDT. The latch's cross-coupled PMOS are
+weak (0.3 by 3 um), so the pull-down wins at ss, -40 C and VDDD = 0.85 V. At
+its worst point (ss, -40 C, VDD 3.6 V, VDDD 10 mV above the detector's
+release) every shifter flips both ways within 7.95 ns (trim_flip block
+bench, ``make blocks`` on commit 1879b32). All five bits are released by the
+same OK, so VREF moves once from TAP16 to the trimmed tap.
 
 Error budget
 ------------

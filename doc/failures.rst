@@ -407,3 +407,34 @@ by -5.68 mV between 0.605 and 0.61 V', because the check that rejects a jump
 to another solution in temperature sweeps also ran on them, where the jump
 is the code being taken. Those sweeps are now held to the conducting band
 only, and the thresholds are read from the jump.
+
+Detector operating points that did not solve
+--------------------------------------------
+
+The first VDDD-good detector stopped several DC solutions, at slow in
+particular, with the rail, detector and shifters all moving together. Three
+things caused it. The hysteresis switch MPS had its body on VDDT, so while
+VDDT lagged VDD its junctions passed the tail's current into the rail. The OK
+and OKB inverters were short devices, so while OK passed mid-rail their
+crowbar current took more than the rail's feed gives and pulled VDDT down,
+which moved OK again. And the shifter's default pair was as strong as the
+latch, so it fought the latch at the same moment. MPS now sits in the pair's
+well on TAIL, both inverters of the detector are 4 um long, and the default
+pair is a weak 0.3/4 um. The long OKB inverter also keeps VDDT from dropping
+by about a third at the release, which the recorded sequences had shown.
+
+The start-up's kick fired on a fast return
+------------------------------------------
+
+With MP2 split into 20 units of 10 um, brownout_peak rose from 3.85 to 9.4 %
+at fast (code -16, dip to 1.5 V, 100 ns return) and the stress bench found
+MP3 at 3.46 V. The single 200 um device had put a large share of its gate
+capacitance at KICK, so the 0.15 pF C1 lifted KICK by only 0.3 V on the
+return. In units, KICK sees only the last unit's share and rose to 0.74 V,
+which turned on MN2 and MN3 while the core was still running. VG was pulled
+down, the mirror overshot and VREF followed. A 0.15 pF cmim from STACK to VDD
+kept MP3 under 3.3 V but made the peak worse (8.1 % at tt). Removing C1
+cured the peak but left the core off at the end of a 10 us ramp at slow,
+where the mirror's VTOP units then carried 3.49 V. C3, a 0.15 pF cmim from
+KICK to VSS, now sets C1's division as the single device did, and a diode,
+MP5, keeps STACK a threshold above CANCEL while a genuine kick cancels MP3.

@@ -25,6 +25,10 @@ xmpr2 RESET IN RESETP VDDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 xmnr1 RESET IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xmnr2 RESET OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
+* the stacks' middle nodes, at VSS while OK is low and both PMOS are off
+xmnsp SETP OKB VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1
+xmnrp RESETP OKB VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1
+
 * latch on VDDT; weak PMOS so the pull-down wins at ss, -40 C, VDDD 0.85 V
 xmp1 LATCHB LATCH VDDT VDDT sg13_hv_pmos w=0.3u l=3u ng=1 m=1
 xmn1 LATCHB SET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1

@@ -32,9 +32,10 @@ xmn2 GOODB XB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 xmp2 GOODB PL VDDT VDDT sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 * OK and OKB; long devices keep the crowbar small while OK passes mid-rail, which
-* otherwise drags the current-limited VDDT down and stalls the DC solution
+* otherwise drags the current-limited VDDT down at the release and stalls the DC
+* solution
 xmpo OK GOODB VDDT VDDT sg13_hv_pmos w=1u l=4u ng=1 m=1
 xmno OK GOODB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xmpob OKB OK VDDT VDDT sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmnob OKB OK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmpob OKB OK VDDT VDDT sg13_hv_pmos w=1u l=4u ng=1 m=1
+xmnob OKB OK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 .ends ninvref_vdddok
