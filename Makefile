@@ -37,11 +37,23 @@ typical: netlists layout
 sim: netlists layout
 	signoff sim signoff/ninvref.toml $(BENCH) --corner $(CORNER)
 
+# The configurations run side by side, so the core's short one shares the cores
+# with the long one; each log ends with its configuration's time.
 check: netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory check-rules
 	$(MAKE) --no-print-directory startup-case
-	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
+	@mkdir -p build/check; failed=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/check/$$name.log 2>&1; status=$$?; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s, exit status $$status" >> build/check/$$name.log; exit $$status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	for config in $(CONFIGS); do tail -n 2 build/check/$$(basename $$config .toml).log; done; \
+	exit $$failed
 
 # The start-up sample that once stopped with 'timestep too small' in Q3 when
 # shifter 0 flipped (slow, 3.6 V, 1 ms ramp, seed 3). Every sample must solve.

@@ -460,16 +460,25 @@ def first_release(times, vref, margin, counted):
     """The rise of OK that releases the code. OK can pulse while the core
     starts, and chatter for a microsecond as the shifters pull VDDT down at
     the release, so the release is the first rise after VREF first conducts,
-    or the last rise before that if OK is already high then."""
+    or the last rise before that if OK is already high then, or the moment
+    the rail comes up if OK has been high since."""
     low, high = VREF_BAND
     on = next((index for index, value in enumerate(vref) if low <= value <= high), None)
     if on is None:
         raise BenchError(f"VREF never reaches {low} to {high} V, not conducting")
     rises = crossings(times, margin, 0.0, True, counted)
-    if margin[on] > 0 and counted[on]:
-        before = [time for time in rises if time <= times[on]]
+    # VREF can conduct before the rail counts; OK is judged from the first point that does
+    judged = next((index for index in range(on, len(times)) if counted[index]), None)
+    if judged is not None and margin[judged] > 0:
+        before = [time for time in rises if time <= times[judged]]
         if before:
             return before[-1]
+        # OK high since the rail came up (VDDD present before VDD): the
+        # release is where the rail first counts in the stretch that ends there
+        first = judged
+        while first > 0 and counted[first - 1] and margin[first - 1] > 0:
+            first -= 1
+        return times[first]
     after = [time for time in rises if time > times[on]]
     if not after:
         raise BenchError("OK never rises through half of VDDT")

@@ -9,20 +9,22 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vddd vddd 0 dc {vddd} pwl(0 0 40u 0 41u 0.8 166u 1.05 291u 0.8)
 xdut vdd 0 vddd trim0 trim1 trim2 trim3 trim4 vref ninvref
 cload vref 0 10p
-* OK as a fraction of its own rail
-bok okrel 0 v=v(xdut.xtrim.ok)/(v(xdut.xtrim.vddt)+1e-3)
 
 .control
 set num_threads=1
 * a tighter truncation estimate carries the npn13G2 thermal node through the ramp
 option trtol=1
-save v(vddd) v(okrel) v(xdut.xtrim.vddt)
+save v(vddd) v(xdut.xtrim.ok) v(xdut.xtrim.vddt)
 tran 0.5u 291u 0 0.5u uic
+
+* OK as a fraction of its own rail; a behavioural source for it joined the
+* solution and stopped the slow corner at 3.0 V
+let okrel = v(xdut.xtrim.ok) / (v(xdut.xtrim.vddt) + 1e-3)
 
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(okrel)=0.5 rise=1 td=42u
-meas tran t_fall when v(okrel)=0.5 fall=1 td=42u
+meas tran t_rise when okrel=0.5 rise=1 td=42u
+meas tran t_fall when okrel=0.5 fall=1 td=42u
 if t_rise < 0 or t_fall < t_rise
   echo "vdddok: OK did not rise and fall once after 42 us"
   quit 1
@@ -32,7 +34,7 @@ let fall_v = -1
 meas tran rise_v find v(vddd) at=$&t_rise
 meas tran fall_v find v(vddd) at=$&t_fall
 let okrel_before = -1
-meas tran okrel_before max v(okrel) from=20u to=40u
+meas tran okrel_before max okrel from=20u to=40u
 if rise_v < 0 or fall_v < 0 or okrel_before < 0
   echo "vdddok: a threshold measure failed"
   quit 1

@@ -56,7 +56,8 @@ Pins
    * - VDDD
      - supply
      - core
-     - 1.08 to 1.32 V, supplies the input stage of the level shifters
+     - 1.08 to 1.32 V, supplies the input stage of the level shifters and
+       is sensed by the VDDD-good detector
    * - TRIM0 ... TRIM4
      - input
      - VDDD
@@ -125,9 +126,16 @@ Operating conditions
      -
      -
 
-VDD and VDDD may come up in either order. While VDDD is absent every shifter
-gives 0, and the inverted MSB turns that into TAP16, so the reference comes up
-untrimmed but centred.
+VDD and VDDD may come up in either order, and VDDD may fall and return while
+VDD stays. Until VDDD passes the VDDD-good detector's rising threshold (0.85
+to 1.0 V) every select holds code 0, so VREF comes up at TAP16, untrimmed but
+centred. Once VDDD passes it, all five bits are released together and VREF
+moves once to the trimmed tap, visiting no other. When VDDD falls below the
+falling threshold, VREF returns to TAP16 the same way. The rows seq_hold,
+seq_band and seq_settle hold this for VDD and VDDD ramping together in 1 ms,
+VDDD ramping 100 us after VDD, VDDD present before VDD, and VDDD falling with
+VDD held, at every corner, and seq10_hold, seq10_band and seq10_settle for a
+10 ms ramp of both at slow and 3.6 V (see Start-up and brown-out).
 
 Electrical characteristics
 --------------------------
@@ -538,101 +546,16 @@ time constant of about 81 kOhm times the load.
 Supply stress
 -------------
 
-The bias, start-up, mirror, amplifier and core keep every sg13_hv MOS within
-the kit's 3.3 V rating at VDD = 3.6 V (stress_kept, at most 3.18 V). The
-level shifters and the mux tree switch between VSS and VDD, so some of their
-devices see the full supply across gate and drain or gate and body. The table
-lists those above 3.3 V in the stress bench at 3.6 V, the worst of tt, slow
-and fast, with the number of instances that exceed it. The HV devices are
-rated for 3.3 V operation, and the 3.6 V end of the range is 9 % above it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - device
-     - instances
-     - VGS (V)
-     - VDS (V)
-     - VGD (V)
-     - VGB (V)
-   * - ninvref_mux2
-     - MNA
-     - 1
-     - 2.95
-     - 0.43
-     - 2.95
-     - 3.60
-   * - ninvref_mux2
-     - MNB
-     - 30
-     - 2.95
-     - 0.44
-     - 2.94
-     - 3.60
-   * - ninvref_mux2
-     - MPA
-     - 1
-     - 1.91
-     - 0.43
-     - 1.92
-     - 3.60
-   * - ninvref_mux2
-     - MPB
-     - 30
-     - 1.91
-     - 0.44
-     - 1.92
-     - 3.60
-   * - ninvref_shift
-     - MN2
-     - 5
-     - 0.50
-     - 3.60
-     - 3.60
-     - 0.50
-   * - ninvref_shift
-     - MNO1
-     - 5
-     - 1.16
-     - 3.60
-     - 3.60
-     - 1.16
-   * - ninvref_shift
-     - MNO2
-     - 5
-     - 3.60
-     - 2.02
-     - 3.60
-     - 3.60
-   * - ninvref_shift
-     - MP1
-     - 5
-     - 0.57
-     - 3.60
-     - 3.60
-     - 0.57
-   * - ninvref_shift
-     - MP2
-     - 5
-     - 3.60
-     - 0.57
-     - 3.60
-     - 3.60
-   * - ninvref_shift
-     - MPO1
-     - 5
-     - 3.60
-     - 2.00
-     - 3.60
-     - 3.60
-   * - ninvref_shift
-     - MPO2
-     - 5
-     - 2.00
-     - 3.60
-     - 3.60
-     - 2.00
+Every sg13_hv MOS of every block stays within the kit's 3.3 V rating on
+|VGS|, |VDS|, |VGD| and |VGB| at VDD = 3.6 V, through a 10 us ramp, dips of
+VDD to 0.8 and 1.5 V with 100 ns returns, and a drop of VDDD
+(stress_kept, at most 3.18 V, at fast). The level shifters and the mux tree
+run on the trim rail VDDT, which follows VDD and is held at most 2.96 V
+(vddt_max, at slow), so the trim path also keeps within the HV model card's
+3.0 V safe-operating area. The rail and the VDDD-good detector draw at most
+TRIM_CURRENT uA from VDD (trim_current). These figures come from the run
+named in the README. Every npn13G2 stays diode-connected, with VCE at most
+0.80 V.
 
 Layout
 ------

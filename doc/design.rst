@@ -343,9 +343,23 @@ answers in ``tests/cases/``, held equal to the benches' lines by
      - transient to 300 us, VDD current averaged over the last 50 us
      - idd_ua
    * - stress
-     - ramp to {vdd}, code -1, every HV MOS's voltages
+     - VDD ramps to {vdd} in 10 us, dips to 0.8 and then 1.5 V, each for
+       10 us with a 100 ns return, and VDDD drops to 0 V for 20 us, code -1,
+       every HV MOS's voltages over the whole record
      - max_vgs_v, max_vds_v, max_vgd_v, max_vgb_v, the same for each block,
-       and max_kept_v
+       max_kept_v and max_vddt_v
+   * - vdddok
+     - VDDD steps to 0.8 V, rises to 1.05 V and falls back at 2 mV/us,
+       code 0
+     - rise_v and fall_v (VDDD where OK crosses half of VDDT),
+       hysteresis_mv
+   * - trim_current
+     - the top level with a sense source in the trim block's VDD, a
+       transient with VDDD present and then absent
+     - with_vddd_ua, without_vddd_ua, trim_ua (the larger)
+   * - sequence
+     - the power-up sequences of the table below, codes -16 and +15
+     - hold_pct, band_pct, settle_us, release_us
    * - brownout
      - an op at each code, then eight transients from 0 V: settle at {vdd},
        dip to 0.8 or 1.5 V for 40 us, return in 100 ns or 1 us, codes -16
@@ -430,10 +444,10 @@ of the design review, at every corner unless the table says tt.
      - at most 5 %
      - R14
    * - stress_kept
-     - stress.max_kept_v at VDD = 3.6 V, over the mirror, amplifier, start-up,
-       bias and core
+     - stress.max_kept_v at VDD = 3.6 V, over every block, the trim block
+       included
      - at most 3.3 V
-     - R5, R18
+     - R5, R18, R24
    * - brownout_peak
      - brownout.peak_pct
      - at most 5 %
@@ -452,6 +466,36 @@ of the design review, at every corner unless the table says tt.
        walk
      - at most 0.1 mV
      - R39
+   * - vddt_max
+     - stress.max_vddt_v at VDD = 3.6 V, VDDT's highest value
+     - at most 3.0 V
+     - R24, P4
+   * - trim_current
+     - trim_current.trim_ua at 2.3 and 3.6 V, the trim block's VDD current
+       with VDDD present and absent
+     - at most 2 uA
+     - R24, P4
+   * - vdddok_rise, vdddok_fall
+     - vdddok.rise_v and vdddok.fall_v at VDD = 2.3, 3.0 and 3.6 V
+     - 0.85 to 1.0 V
+     - R26, P9
+   * - vdddok_rise_mismatch, vdddok_fall_mismatch (tt)
+     - the same over 10 mismatch samples
+     - 0.85 to 1.0 V
+     - R26, P9
+   * - seq_hold, seq_band, seq_settle
+     - sequence.hold_pct, band_pct and settle_us, sequences 2 to 5, codes
+       -16 and +15
+     - at most 1 %, 1 % and 10 us
+     - R26, P1, P2
+   * - seq10_hold, seq10_band, seq10_settle (slow, 3.6 V)
+     - the same for sequence 1, the 10 ms ramp
+     - at most 1 %, 1 % and 10 us
+     - R26
+   * - zout_dc
+     - noise.zout_dc_kohm at every corner's supply (2.3 V at slow)
+     - at most 150 kOhm
+     - R24
    * - model_shipped (tt)
      - model.shipped_error_mv, the committed parameter file against the
        transistors
@@ -503,9 +547,6 @@ bench once more, so the new decks cost the same again there.
    * - flow_violations (the fill)
      - ``make flow``, fill and merge 4 s of 61 s
      - 4
-The shifters and the mux tree see the full 3.6 V across gate and drain. They
-are outside stress_kept by the plan, and the datasheet lists them
-(doc/datasheet.rst, Supply stress).
 
 Layout
 ------

@@ -12,9 +12,12 @@ grounded compensation) and of the larger input pair. R24 to R39 come from
 the review after sign-off, which reran the landed design at its corners, read
 the trim path against the kit's ratings, extracted the drawn core with
 resistance, and read the shipped model, the register's flow and the datasheet
-against the runs. P1 to P9 come from one reviewer who had no part in the
-design and read only the requirements and the changed plan of the trim
-domain. The last column names the row, bench or run that
+against the runs. P1 to P10 come from two readings by reviewers who had no part in
+the design and read only the requirements and the changed plan of the trim
+domain. The first reading's report was lost with a machine restart before it
+was entered, and P7 to P10 are the findings of it that working notes
+kept. The second reviewer read the plan with the built sizes and reported
+P1 to P6. The last column names the row, bench or run that
 covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
 locked limits it includes.
 
@@ -246,6 +249,51 @@ locked limits it includes.
        to 0.15 MHz with over 90 degrees, and the brown-out bench also reports
        the time until VREF is back within 1 %.
      - phase_margin; brownout_recover (own row)
+   * - R24
+     - The shifters and the mux tree switched between VSS and VDD, so at
+       VDD = 3.6 V 35 of their devices carried 3.6 V on VGS or VDS, against
+       the kit's 3.3 V rating and the HV model card's 3.0 V safe-operating
+       area.
+     - serious
+     - The trim path runs on VDDT from ninvref_rail: a feed on PB, a clamp
+       of three NMOS diodes and a 0.6 pF cmim. VDDT reaches at most 2.96 V
+       (slow, 3.6 V) through the start-up ramp, the VDD dips and the VDDD
+       dip, and the worst device of every block is 3.18 V (fast), on
+       ``signoff sim signoff/ninvref.toml stress --corner tt,slow,fast`` on
+       commit 303e9b6. zout_dc is held at every corner, 2.3 V at slow.
+     - stress_kept (every block, every corner); vddt_max and trim_current
+       (own rows); zout_dc at every corner
+   * - R25
+     - The crossing ss_cold_3v6 stopped at 80.09 us, because the inner
+       nodes of the shifter's four series 0.3 by 25 um PMOS floated (-5.1
+       and -5.7 V), and 25 um lay outside the model's length range.
+     - serious
+     - The stack is gone. The shifter is held by the VDDD-good detector's
+       OK, and weak NMOS hold the pin, the input inverter's output and the
+       PMOS stacks' middle nodes at VSS while OK is low.
+     - make crossings (doc/crossings.rst); the crossing's pending row is
+       removed when every case solves
+   * - R26
+     - On a 10 ms ramp at slow and 3.6 V the shifters resolved one by one
+       near VDDD = 0.735 V and VREF walked up to +3.8 % through four other
+       codes, settling after 420 us. With mismatch an MSB could flip first
+       and visit TAP0.
+     - serious
+     - ninvref_vdddok holds every select at code 0 until VDDD passes TAP0,
+       then releases all five bits on one OK, with hysteresis. It is biased
+       from VDD on PB and NB, which ninvref_rail mirrors from PB.
+     - vdddok_rise, vdddok_fall and their mismatch rows; seq_hold, seq_band,
+       seq_settle and seq10_hold, seq10_band, seq10_settle (own rows)
+   * - R27
+     - MS was 40 um wide in one finger, MN4 11 um, the start-up's MP2 200 um
+       long and the shifter's stack 25 um long, outside the HV card's L of
+       0.45 to 10 um and W of at most 10 um a finger.
+     - moderate
+     - MS in four fingers, MN4 in two, MP2 as 20 series units of 0.35 by
+       10 um in one well, and the stack removed. Splitting MP2 let a fast
+       return lift KICK, which C3 and MP5 now answer (doc/failures.rst).
+     - tests/test_device_ranges.py (every HV MOS of every cell); brownout_peak
+       and stress_kept for the start-up's change
    * - R28
      - A resistive extraction of the core put 296.5 Ohm of metal inside R3
        (2.75 %), 1145.5 Ohm in R2base and 937 Ohm in the steps. The via
@@ -324,6 +372,16 @@ locked limits it includes.
        datasheet and ``signoff/pending``, with the chip's fill as their
        remedy.
      - flow.density_violations; flow_density in ``signoff/pending``
+   * - R36
+     - doc/sweeps.rst named a tree that is not in the history,
+       doc/model.rst's fitted column and the datasheet's register section
+       named no run, the datasheet gave the synthesis area (336 um2) as the
+       routed one (537 um2), and doc/mismatch100.rst ran on an earlier
+       circuit with six runs that did not solve.
+     - moderate
+     - ``make sweeps``, ``make mismatch100`` and ``make crossings`` were run
+       again on the final netlists, and each document names its commit.
+     - doc/sweeps.rst, doc/mismatch100.rst, doc/crossings.rst
    * - R37
      - ``signoff sim benches/blocks/trim.toml trim_novddd --corner tt`` stopped
        because ``signoff/target.spice`` was gone, and the trim decks still fed
@@ -356,3 +414,77 @@ locked limits it includes.
      - The datasheet asks for at least 1.2 GOhm and says how a tester gets
        it. A bench runs the trim walk with that load.
      - meter_reading (own row)
+   * - P1
+     - With TAP0 still at 0 V before the core starts, OK rises as soon as
+       VDDD leads it by about 8 mV. At slow, code +15, with VDD and VDDD
+       ramping together in 1 ms, OK is high from 592 to 603 us with VDDD at
+       0.64 V, below the shifters' switching point.
+     - moderate
+     - Kept, because the same offset keeps the code through a VDD dip that
+       stops the core. The pulse ends when TAP0 rises, while VDD is near
+       1.4 V, long before VDD passes 2.3 V, where VREF is judged.
+     - seq_hold, seq_band and seq_settle (own rows), judged from 50 us after
+       VDD passes 2.3 V
+   * - P2
+     - The detector's OKB inverter was short (1/0.45 and 0.5/0.45 um), so
+       its crowbar while OK passed mid-rail took some 20 uA from a rail fed
+       with 1 uA, VDDT dropped from about 2.5 to 1.6 V at the release, and
+       OK dropped again for 0.3 us.
+     - moderate
+     - Both detector inverters are 4 um long.
+     - seq_band and seq_settle (own rows)
+   * - P3
+     - The rail's MPN and the detector's tail carry 3.1 to 3.25 V between
+       drain and source at 3.6 V, above the model card's 3.0 V
+       safe-operating area though within the 3.3 V rating.
+     - minor
+     - Kept: they sit on VDD, where the 3.3 V rating is the requirement.
+       The trim path itself stays on VDDT, at most 3.0 V.
+     - stress_kept; vddt_max (own row)
+   * - P4
+     - No row held VDDT's highest value, and none held the rail's and the
+       detector's current (only the total, at tt).
+     - moderate
+     - vddt_max at every corner, and a bench that measures the trim block's
+       VDD pin, which carries only the rail's and the detector's current.
+     - vddt_max and trim_current (own rows)
+   * - P5
+     - The middle nodes of the shifter's two PMOS stacks float while OK is
+       low, the kind of node that stopped the cold crossing.
+     - minor
+     - A 0.3/4 um NMOS on OKB holds each at VSS.
+     - make crossings; the stress and sequence benches
+   * - P6
+     - doc/design.rst still described shifters on VDD and a 100 um PMOS
+       pull-up, and left the trim block out of stress_kept.
+     - minor
+     - The trim path section describes the rail, the detector and the
+       shifter as built.
+     - doc/design.rst
+   * - P7
+     - TAP0, the detector's reference, is not valid until the core has
+       started, so the detector's output before then is set by the pair
+       alone.
+     - moderate
+     - MPA is a quarter wider than MPB, so with both inputs at 0 V OK is
+       low, and VREF is judged from 50 us after VDD passes 2.3 V.
+     - vdddok bench (OK low with VDDD at 0 V); seq_hold (own row)
+   * - P8
+     - The first rail fed VDDT with too little current for the shifters'
+       switching charge.
+     - moderate
+     - The feed is 2/4 um on PB, about 1 uA.
+     - vddt_max, trim_current and the sequence rows
+   * - P9
+     - TAP0 carries the core's untrimmed spread, so the detector's
+       thresholds over mismatch could leave the 0.85 to 1.0 V window.
+     - moderate
+     - The thresholds sit near the middle of the window at every corner,
+       and 10 mismatch samples at tt hold them inside it.
+     - vdddok_rise_mismatch and vdddok_fall_mismatch (own rows)
+   * - P10
+     - The HV card's safe-operating-area block gives 1.6 V between drain and
+       body, which several devices on VDD exceed.
+     - minor
+     - Kept: the kit's 3.3 V rating is the requirement, as the plan states.
+     - stress_kept

@@ -438,3 +438,31 @@ cured the peak but left the core off at the end of a 10 us ramp at slow,
 where the mirror's VTOP units then carried 3.49 V. C3, a 0.15 pF cmim from
 KICK to VSS, now sets C1's division as the single device did, and a diode,
 MP5, keeps STACK a threshold above CANCEL while a genuine kick cancels MP3.
+
+Model bench's ramp stopped in an npn13G2
+----------------------------------------
+
+After C3 and MP5 were added to the start-up, the model bench's 10 us ramp
+stopped with 'timestep too small' in one npn13G2 unit of the core at 5.5 us,
+with the step limited to 20 ns. The same deck solves with the step limited
+to 10 ns, which the deck now uses for that ramp. The startup bench's own
+ramps, at every corner, solved on the same netlists.
+
+Behavioural source in the detector's bench
+------------------------------------------
+
+The vdddok bench first formed OK as a fraction of VDDT with a behavioural
+source, v(OK) / (v(VDDT) + 1 mV). At slow and VDD = 3.0 V the solver tried
+VDDT near -1 mV, the source's value overflowed, and the run stopped with
+'timestep too small' at 134 us. The fraction is now computed from the
+record after the transient, so nothing of the bench joins the solution.
+
+Release not found with VDDD first
+---------------------------------
+
+With VDDD present before VDD (sequence 4), OK follows VDDT up from the start,
+because VDDD stands above TAP0 while the core is still off, and it never
+crosses half of VDDT. The sequence measurement looked only for such a
+crossing and stopped with 'OK never rises through half of VDDT' at every
+corner. The release is now the first point at which VDDT counts (1 V) when
+OK has been high since, and a test covers that record.

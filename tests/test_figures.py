@@ -703,3 +703,14 @@ def test_sequence_leaves_out_ok_on_a_low_rail():
         ok[index] = vddt[index]
     with pytest.raises(figures.BenchError, match="OK never"):
         figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+
+
+def test_sequence_ok_high_since_the_rail_came_up():
+    # VDDD before VDD: OK follows VDDT from the start and never crosses half of it,
+    # so the release is the first point with VDDT at 1 V (304 us)
+    times, vdd, vref, ok, vddt = sequence_record(rise=0.0, settle=5e-6)
+    result = figures.sequence_figures(times, vdd, vref, ok, vddt, CODE0, CODE15, False)
+    assert result["release_us"] == pytest.approx(304.0, abs=1e-6)
+    assert result["hold_pct"] == 0.0
+    assert result["band_pct"] == 0.0
+    assert result["settle_us"] == 0.0

@@ -29,7 +29,8 @@ wrdata startup_fast.txt v(vdd) v(vref)
 destroy all
 alterparam ramp=10u
 reset
-tran 5n 40u 0 20n uic
+* at 20 ns steps an npn13G2 unit stops this ramp with 'timestep too small' at 5.5 us
+tran 5n 40u 0 10n uic
 wrdata startup_slow.txt v(vdd) v(vref)
 .endc
 .end

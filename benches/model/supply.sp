@@ -35,6 +35,9 @@ wrdata supply_fall.txt v(vref)
 destroy all
 
 * VDDD up from 0 V and down again; each sweep keeps the shifters' latched state
+* the VDDD sweep starts from a fresh circuit, because from the VDD sweep's last
+* point (VDD at 0 V) its first operating point does not solve
+reset
 alter vdd dc = $&supply
 dc vddd 0 $&level 0.005
 wrdata vddd_rise.txt v(vref)
