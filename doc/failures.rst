@@ -466,3 +466,15 @@ crosses half of VDDT. The sequence measurement looked only for such a
 crossing and stopped with 'OK never rises through half of VDDT' at every
 corner. The release is now the first point at which VDDT counts (1 V) when
 OK has been high since, and a test covers that record.
+
+Stop sweep that did not reach 0 V
+---------------------------------
+
+With the trim domain in place, the model bench's DC sweep of VDD down from
+the corner's supply stopped at 1.01 V with 'timestep too small' in an
+npn13G2 unit, at every step size and iteration limit tried (10 and 5 mV,
+itl2 50 and 200) and with each of the later circuit changes taken back in
+turn. The VDDD sweep that followed then could not find its first operating
+point from VDD at 0 V. The stop threshold now comes from VDD falling to 0 V
+in a 1 ms transient, which reads VREF leaving its 1 % band near 1.25 V at
+tt, and the VDDD sweeps start from a reset circuit.

@@ -148,8 +148,9 @@ runs the model in Icarus and prints every fitted parameter and its figures.
      - the whole circuit at code 0, VDD and VDDD ramping from 0 V in 1 us and
        in 10 us
    * - ``supply.sp``
-     - the whole circuit at code -1 with the pins on VDDD: VDD swept down
-       from the corner's supply to 0 V, then VDDD up from 0 V and down again
+     - the whole circuit at code -1 with the pins on VDDD: VDD falling from
+       the corner's supply to 0 V in 1 ms, then VDDD swept up from 0 V and
+       down again
    * - ``whole.sp``
      - the whole circuit at every code at 27 C and 3.3 V, each from its own
        operating point, and from -40 to 125 C at codes -16, 0 and +15 at 2.3,

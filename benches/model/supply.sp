@@ -1,10 +1,11 @@
-* model supply: VREF as VDD falls from the corner's supply, and as VDDD rises and falls at code -1
+* model supply: VREF as VDD falls from the corner's supply in 1 ms, and as VDDD rises and falls at code -1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/ninvref_trim.spice
 .include $ROOT/spice/ninvref.spice
 
-vdd vdd 0 {vdd}
+* the pwl is the falling ramp; the operating points and the VDDD sweeps take the dc value
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1m 0)
 vddd vddd 0 {vddd}
 * code -1: every TRIM pin follows VDDD through 1 kOhm, as from a register on VDDD
 rtrim0 vddd trim0 1k
@@ -29,9 +30,15 @@ let level = v(vddd)
 wrdata supply_dc.txt v(vdd) v(vddd) v(vref)
 destroy all
 
-* VDD down to 0 V from that state, so the sweep shows where the running reference stops
-dc vdd $&supply 0 -0.01
-wrdata supply_fall.txt v(vref)
+* VDD down to 0 V from that state in 1 ms, so the record shows where the running
+* reference stops; a DC sweep stops at 1.01 V in an npn13G2 unit. The record's
+* scale becomes VDD, as a sweep's would be.
+option trtol=1
+tran 1u 1m
+let supply_fall = v(vdd)
+let vref_fall = v(vref)
+setscale supply_fall
+wrdata supply_fall.txt vref_fall
 destroy all
 
 * VDDD up from 0 V and down again; each sweep keeps the shifters' latched state
