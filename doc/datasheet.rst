@@ -561,12 +561,12 @@ Layout
 ------
 
 The core (ninvref_core) is drawn: the npn13G2 array, R2, R3 and the input
-pair in one common-centroid block of 92.7 by 136.0 um, DRC clean, LVS matched
+pair in one common-centroid block of 95.6 by 142.9 um, DRC clean, LVS matched
 and simulated from its extracted netlist in every figure above
 (``signoff/ninvref_core.toml``). Its pins are labelled in the top cell on
 Metal2 to Metal4 inside the block, where the wiring of the next level will
 reach them: VSS, VA, VB, VTOP, TAIL, OUTA, OUTB and TAP0 ... TAP31. The
-mirror, amplifier, bias, start-up, shifters and mux tree are not drawn yet,
+mirror, amplifier, bias, start-up, trim rail, detector, shifters and mux tree are not drawn yet,
 so the macro's outline and its pin positions are not fixed. The trim register
 goes through the stock OpenROAD flow in a 95 um square die (60 um core, 537
 um2 of cells in the routed design with its buffers and clock tree, where
@@ -613,8 +613,8 @@ whole-circuit simulations. At tt the model stays within 0.33 mV of the
 transistors from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and
 3.6 V, and at every code at 27 C and 3.3 V (model_agreement, at most 2 mV),
 and the committed file does the same there and at 396 points between them
-(model_shipped). It starts when VDD passes 1.55 V, keeps running down to
-1.27 V, and takes the code once VDDD passes 0.61 V, until VDDD falls below
-0.54 V. These figures come from ``make model-params`` on commit 8534c10, and
-the model bench read the same in the run named above. doc/sweeps.rst gives its tables
-over every code, temperature and supply.
+(model_shipped). It starts when VDD passes 1.74 V, keeps running down to
+1.28 V, and takes the code once VDDD passes 0.96 V, until VDDD falls below
+0.94 V, as the VDDD-good detector does. These figures come from ``make
+model-params`` on commit fa913e4 (doc/model.rst). doc/sweeps.rst gives its
+tables over every code, temperature and supply.

@@ -547,6 +547,32 @@ bench once more, so the new decks cost the same again there.
    * - flow_violations (the fill)
      - ``make flow``, fill and merge 4 s of 61 s
      - 4
+   * - vdddok_rise, vdddok_fall
+     - ``signoff sim signoff/ninvref.toml vdddok trim_current sequence
+       --corner tt,slow,fast --samples 0 -j 2`` on commit 303e9b6, beside
+       other runs: 14 to 19 s a run, three supplies
+     - 55
+   * - vdddok_rise_mismatch, vdddok_fall_mismatch
+     - the same runs, 10 samples at three supplies, at tt only
+     - 550
+   * - trim_current
+     - the same run: 26 to 31 s a run, two supplies
+     - 60
+   * - seq_hold, seq_band, seq_settle
+     - the same run: 50 to 91 s a run, four sequences and two codes
+     - 540
+   * - seq10_hold, seq10_band, seq10_settle
+     - the same run: 456 and 458 s at slow for the two codes, at slow only
+     - 915
+   * - vddt_max, stress_kept's longer record
+     - ``signoff sim signoff/ninvref.toml stress brownout startup bias_start
+       noise --corner tt,slow,fast --samples 0 -j 4`` on an earlier form of
+       the start-up with the same trim domain, beside other runs: the stress
+       bench's 250 us record, 33 to 51 s a run
+     - 51
+   * - zout_dc at slow and fast
+     - the noise bench in the same run, 15 s at fast and 26 s at slow
+     - 26
 
 Layout
 ------

@@ -90,13 +90,13 @@ names the command and the commit that fitted it.
      - 0.130 mV/V, 0.78 uV/V per K
      - TAP16 against temperature at 2.3, 3.3 and 3.6 V, block
    * - VSTART, DELAY_NS, TAU_NS
-     - 1.551 V, 2187 ns, 1379 ns
+     - 1.739 V, 2722 ns, 1442 ns
      - whole circuit, VDD and VDDD ramping in 1 us and in 10 us
    * - VSTOP
-     - 1.269 V
-     - whole circuit, VDD swept down from 3.3 V
+     - 1.285 V
+     - whole circuit, VDD falling from 3.3 V in 1 ms
    * - VDDD_ON, VDDD_OFF
-     - 0.6075 V, 0.5375 V
+     - 0.9625 V, 0.9375 V
      - whole circuit at code -1, VDDD swept up from 0 V and down again
 
 VG0 and XTI are an effective pair. The branch current is not exactly PTAT,
@@ -113,19 +113,18 @@ moments at which VREF comes within 10 % and 1 % of its DC value. A ramp of
 length R passes the threshold at R VSTART / VDD, so the two start times give
 VSTART and DELAY_NS. TAU_NS is the mean of the two time constants.
 
-The stop threshold is where VREF first leaves 1 % of its value as VDD is
-swept down from the corner's supply. The running circuit holds VREF within
-0.1 % down to 1.5 V and within 1 % down to 1.27 V at tt. Below that VREF
+The stop threshold is where VREF first leaves 1 % of its value as VDD falls
+from the corner's supply in 1 ms. The running circuit holds VREF within
+0.1 % down to 1.5 V and within 1 % down to 1.28 V at tt. Below that VREF
 follows VDD down (0.74 V at VDD = 0.8 V) and collapses below about 0.4 V. The
 model takes the simpler path and drops to 0 V, so after a deep dip it is
 back within 1 % about 5 us later than the circuit (model_brownout below).
 
 The VDDD thresholds are where VREF passes half way between code 0 and the
 code on the pins (code -1, one step apart), the last time on the way up and
-the first time on the way down. Today the level shifters hold their state
-down to a lower VDDD than they need to take it, which shows as 70 mV of
-hysteresis. The VDDD-good detector of the trim path will set both values,
-and the same sweeps fit them.
+the first time on the way down. The VDDD-good detector sets both, and the
+sweep's 5 mV steps read 0.9625 and 0.9375 V at tt, where the vdddok bench
+reads 0.966 and 0.928 V.
 
 Model bench
 -----------
@@ -217,10 +216,11 @@ Results at tt
 -------------
 
 These come from ``make model-params`` (``signoff sim signoff/ninvref.toml
-model --corner tt``) on commit 8534c10, the run that wrote the committed
-file, and ``signoff sim signoff/ninvref.toml model logic flow --corner tt`` on
-the same commit read the same. The bench took 284 s on one core, beside
-another run.
+model --corner tt``) on commit fa913e4, whose local changes at the time were
+in ``doc/`` only, the run that wrote the committed file. shipped_error_mv
+there was read against the file committed before it, because the bench
+compares the file in ``model/``. The bench took 14 minutes beside other
+simulations on the same eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -229,27 +229,26 @@ another run.
      - value
      - worst point
    * - error_mv
-     - 0.325 mV
+     - 0.328 mV
      - 125 C, 2.3 V, code +15
    * - heldout_error_mv
-     - 0.221 mV
+     - 0.226 mV
      -
    * - shipped_error_mv
-     - 0.325 mV
+     - 0.314 mV (the file before this fit)
      - 125 C, 2.3 V, code +15
    * - ramp_disagree_us
-     - 0.54 us
+     - 1.3 us
      -
    * - dip_disagree_us
-     - 5.45 us
-     - from 103.4 us, after the 0.8 V dip
+     - 4.65 us
+     - from 104.2 us, after the 0.8 V dip
 
 The worst static point is where the supply term bends (doc/sweeps.rst).
-Through the 1.5 V dip the model keeps running and the circuit leaves its 1 %
-band only for 2.8 us at the falling edge and 1.5 us after the return, which
-the model does not show. After the 0.8 V dip the circuit is back within 1 %
-2.4 us after VDD returns, and the model, which restarts from 0 V after
-DELAY_NS, 5.45 us later.
+Through the 1.5 V dip the model keeps running, and the longest stretch on
+which the two disagree comes after the 0.8 V dip, where the model, which
+restarts from 0 V after DELAY_NS, is back within 1 % 4.65 us later than the
+circuit.
 
 The planted fault ``tests/faults/tree_inputs_swapped.patch`` crosses the two
 inputs of the mux that takes TAP16 and TAP17. The model's taps come from the

@@ -136,7 +136,7 @@ flow_density (the flow bench in the same run on commit 8534c10).
 The core's own configuration, `signoff/ninvref_core.toml`, signs off the
 drawn core alone: the kit's DRC deck finds no error, LVS matches, and
 ptat_current, the current at which VA equals VB, is 5.11 uA at tt, 3.61 uA at slow and 7.50 uA at fast (3.4 to 7.8 uA),
-on the extracted netlist. The cell is 92.7 by 136.0 um. Our own rule script
+on the extracted netlist. The cell is 95.6 by 142.9 um. Our own rule script
 finds no LU.b or wide-line spacing fault in it.
 
 The crossings of the specification's ranges (doc/crossings.rst) and 100
