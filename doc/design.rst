@@ -182,8 +182,9 @@ complement as its select, so code 0 and a held shifter both pick TAP16.
 
 VREF is taken through the mux tree, which carries no DC current, so switch
 resistance never enters VREF. A step of up to 31 codes settles to 0.1 % in
-5.68 to 7.70 us with 10 pF on VREF over tt, slow and fast (trim_settle block
-bench, ``make blocks`` on commit 1879b32).
+5.84 us at tt, 7.71 us at slow and 6.11 us at fast with 10 pF on VREF
+(``signoff sim benches/blocks/trim.toml trim_settle --corner tt,slow,fast``
+on commit 50b84f3).
 
 Trim rail
 ~~~~~~~~~
@@ -230,8 +231,9 @@ at VSS, so no node floats while VDDD is absent. Once OK rises, two NOR gates
 on VDDD set or reset the latch on VDDT. The latch's cross-coupled PMOS are
 weak (0.3 by 3 um), so the pull-down wins at ss, -40 C and VDDD = 0.85 V. At
 its worst point (ss, -40 C, VDD 3.6 V, VDDD 10 mV above the detector's
-release) every shifter flips both ways within 7.95 ns (trim_flip block
-bench, ``make blocks`` on commit 1879b32). All five bits are released by the
+release, here 1.006 V) every shifter flips, rising within 4.2 ns and falling
+within 12.1 ns, with none failing (``signoff sim benches/blocks/trim.toml
+trim_flip --corner slow --at vdd=3.6`` on commit 50b84f3). All five bits are released by the
 same OK, so VREF moves once from TAP16 to the trimmed tap.
 
 Error budget
