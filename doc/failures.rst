@@ -478,3 +478,13 @@ turn. The VDDD sweep that followed then could not find its first operating
 point from VDD at 0 V. The stop threshold now comes from VDD falling to 0 V
 in a 1 ms transient, which reads VREF leaving its 1 % band near 1.25 V at
 tt, and the VDDD sweeps start from a reset circuit.
+
+Model sweeps stopped at slow and fast
+-------------------------------------
+
+``make sweeps`` runs the model bench at slow and fast too. With the VDDD-good
+detector in place its VDDD sweep stops where the detector flips, 'timestep
+too small' in an npn13G2 unit at 0.96 V at slow and 0.89 V at fast, with 1 mV
+steps and raised iteration limits alike, and a transient ramp of VDDD stopped
+in another unit. The tt bench, which CI runs, solves. doc/sweeps.rst records
+the miss and gives the tables at tt. Not fixed yet.
