@@ -14,10 +14,10 @@ at LIMIT: 25 to 140 nA from 2.3 to 3.6 V} 130 -280 0 0 0.2 0.2 {}
 T {0.15 pF lifts KICK on a fast supply
 ramp, before MP2's channel has formed;
 bottom plate on VDD} 560 -330 0 0 0.2 0.2 {}
-T {C3, as large as C1: a 100 ns return
-from a dip lifts KICK only about half
+T {C3, 1.44 times C1: a 100 ns return
+from a dip lifts KICK less than half
 its step, under MN2's threshold while
-the core still runs} 360 -40 0 0 0.2 0.2 {}
+the core still runs, ff and hot too} 360 -40 0 0 0.2 0.2 {}
 T {current-limited kick} 540 -610 0 0 0.25 0.25 {}
 T {diode of the kick mirror} 130 -80 0 0 0.2 0.2 {}
 T {20 times MN1: 0.4 to 2.4 uA,
@@ -159,7 +159,7 @@ C {iopin.sym} 920 -480 0 0 {name=p4 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP2[1:20] l=10u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 440 -300 2 1 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 340 -40 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -40 0 0 {name=C3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -167,9 +167,9 @@ bias current. While it does, STACK falls, and a PMOS diode in its own well
 under 3.3 V at VDD = 3.6 V. The trickle device is 20 series units of 0.35 by
 10 um in one well, inside the model card's length range. C1, 0.15 pF from
 KICK to VDD, lifts the kick on fast supply ramps before the trickle has
-charged KICK, and C3, as large, from KICK to VSS, halves C1's step, so that a
-100 ns return from a dip to 1.5 V leaves KICK under MN2's threshold while the
-core still runs (doc/failures.rst). The settled kick leaks 0.3 nA at the fast
+charged KICK, and C3, 0.22 pF from KICK to VSS, takes more than half of C1's
+step, so that a 100 ns return from a dip to 1.5 V leaves KICK under MN2's
+threshold while the core still runs, at ff and 125 C too (doc/failures.rst). The settled kick leaks 0.3 nA at the fast
 corner (bias_start bench).
 
 Trim path
@@ -193,7 +193,7 @@ The kit rates its HV MOS at 3.3 V between any two terminals, and the HV model
 card's safe-operating-area block gives 3.0 V. A shifter or mux between VSS and
 VDD would see 3.6 V, so ninvref_rail makes VDDT, which follows VDD and is held
 under 3.0 V. A PMOS of half a bias unit's W/L on PB feeds it about 1 uA, and
-three NMOS diodes of 2/1 um clamp it. Cold, the clamp stays nearly off at
+three NMOS diodes of 3/1 um clamp it. Cold, the clamp stays nearly off at
 2.3 V, so VDDT follows VDD there and the mux NMOS keep enough drive for
 TAP31. A 20 by 20 um cmim holds the shifters' switching charge. The rail also
 mirrors PB into an NMOS diode (MPN 0.5/10, MNB 2/4) and hands the detector

@@ -435,9 +435,13 @@ which turned on MN2 and MN3 while the core was still running. VG was pulled
 down, the mirror overshot and VREF followed. A 0.15 pF cmim from STACK to VDD
 kept MP3 under 3.3 V but made the peak worse (8.1 % at tt). Removing C1
 cured the peak but left the core off at the end of a 10 us ramp at slow,
-where the mirror's VTOP units then carried 3.49 V. C3, a 0.15 pF cmim from
-KICK to VSS, now sets C1's division as the single device did, and a diode,
-MP5, keeps STACK a threshold above CANCEL while a genuine kick cancels MP3.
+where the mirror's VTOP units then carried 3.49 V. C3, a cmim from KICK to
+VSS, now sets C1's division as the single device did, and a diode, MP5,
+keeps STACK a threshold above CANCEL while a genuine kick cancels MP3. At
+C3 = C1 the crossing ff_wcs_hot_3v6 still read 6.22 % (code +15, dip to
+1.5 V, 100 ns return), so C3 went to 12 by 12 um (3.87 % there), and the
+rail's clamp to 3 um wide, since the later kick let VDDT reach 2.993 V at
+slow. At 14 by 14 um VDDT reached 3.004 V.
 
 Model bench's ramp stopped in an npn13G2
 ----------------------------------------

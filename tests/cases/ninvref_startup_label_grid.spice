@@ -23,7 +23,7 @@ XMP2[18] TRICKLE[18] VSS TRICKLE[17] LIMIT sg13_hv_pmos w=0.35u l=10u ng=1 m=1
 XMP2[19] TRICKLE[19] VSS TRICKLE[18] LIMIT sg13_hv_pmos w=0.35u l=10u ng=1 m=1
 XMP2[20] KICK VSS TRICKLE[19] LIMIT sg13_hv_pmos w=0.35u l=10u ng=1 m=1
 XC1 KICK VDD cap_cmim w=10e-6 l=10e-6 m=1
-XC3 KICK VSS cap_cmim w=10e-6 l=10e-6 m=1
+XC3 KICK VSS cap_cmim w=12e-6 l=12e-6 m=1
 XMN1 KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XMN2 VG KICK VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
 XMN3 PB KICK VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
