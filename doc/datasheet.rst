@@ -119,8 +119,8 @@ Operating conditions
      - pF
    * - DC current drawn from VREF
      -
-     - 6
-     - nA (for 0.5 mV of error, see Load limits)
+     - 4.7
+     - nA (for 0.5 mV of error at 105.8 kOhm, see Load limits)
    * - TRIM drive
      - VDDD-level CMOS
      -
@@ -142,7 +142,9 @@ Electrical characteristics
 
 Every figure below comes from one whole ``signoff run signoff/ninvref.toml``,
 the one that ``make check`` made in the clean-clone run of ``.ci/run`` on
-commit 5dee740, which ended SIGNOFF PASS. Min and max are taken over the
+commit 907bb76, except the model row, which comes from the model bench run
+named in the README (that CI run's model bench stopped in a VDDD sweep since
+replaced). Min and max are taken over the
 corners (tt: tt, 3.3 V, 27 C; slow: ss, 2.3 V, -40 C, wcs passives; fast: ff,
 3.6 V, 125 C, bcs passives), the supply, temperature and ramp points that each
 row names, and the fixed-seed mismatch samples where the row has them. Typ is
@@ -345,20 +347,16 @@ column is the specification's, or our own for the rows that
      - at most 2
      - model against the extracted core and schematics
 
-The untrimmed spread is a stretch row and misses. Its mean plus or minus three
-sigma spans -52.9 to 54.3 mV over the 30 samples of this run against 50 mV,
-and -37.4 to 36.4 mV over 100 other samples (doc/mismatch100.rst, which ran
-before the last change of the second stage and of the solver options). The trim range still keeps 8 codes
-in hand on the worst sample.
+The untrimmed spread is a stretch row. Its mean plus or minus three sigma
+spans -44.0 to 42.4 mV over the 30 samples of this run, inside 50 mV
+(doc/mismatch100.rst has the trim over 100 samples). The trim range keeps 10
+codes in hand on the worst sample.
 
 The trim register's rows come from the same run, ``signoff run
-signoff/ninvref.toml`` on commit 5dee740. The flow times its own slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Since that run the flow
-places the platform's density fill, and the reset test watches TRIM from
-reset to its end, not at three moments. ``signoff sim signoff/ninvref.toml
-model logic flow --corner tt`` on commit 8534c10 gave the same slacks, no
-violation, no unknown bit and no failed check, the last with the model's
-committed parameters.
+signoff/ninvref.toml`` on commit 907bb76, with the platform's density fill
+in the flow and the reset test watching TRIM from reset to its end. The flow
+times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The
+logic bench ran the model's committed parameters.
 
 .. list-table::
    :header-rows: 1
@@ -430,32 +428,30 @@ Trim procedure
 Each part is trimmed once, at 27 C and VDD = 3.3 V.
 
 1. Power up with the trim register in reset, so the macro sits at code 0,
-   and wait for VREF to settle (regpower_settle, at most 8.06 us).
+   and wait for VREF to settle (regpower_settle, at most 11.6 us).
 2. Measure VREF at code 0 with an input resistance of at least 1.2 GOhm.
    Call it V0.
 3. Take code = round((1.0429 V - V0) / 5.69 mV), limited to -16 ... +15.
    The step is PTAT, so at 27 C it is 5.69 mV at every corner (trim bench).
 4. Burn the code into the fuses. At each power-up the system asserts
    RST_N, then loads the code with LOAD high over one rising edge of CLK.
-   VREF moves within 1.51 us (regload_settle).
+   VREF moves within 2.48 us (regload_settle).
 
 The residual after trim is at most half a step, 2.85 mV, plus the meter's
 error, and the trim_accuracy row holds it within 4 mV over every mismatch
 sample of the run.
 
 The meter's input resistance matters because VREF comes through the mux tree
-and part of the R2 string, 81 kOhm at code 0 at tt and more at slow and at
-cold. The meter and that impedance form a divider, so a common 10 MOhm input
+and part of the R2 string, 92.6 kOhm at code 0 at tt and up to 105.8 kOhm
+at the other corners. The meter and that impedance form a divider, so a common 10 MOhm input
 reads V0 about 8 mV low and the part is trimmed one or two codes high, outside
 4 mV. A tester meets 1.2 GOhm with a bench meter set to its high-impedance
 input (10 GOhm or more, on its 1 V or 10 V range), or with a unity-gain buffer
 whose input draws under 0.1 nA. The trim_meter bench runs the trim walk at
 27 C and 3.3 V with exactly 1.2 GOhm on VREF and without it. V0 then reads
-0.071 mV low at tt and 0.078 mV low at slow (meter_reading, at most 0.1 mV),
-which puts the output impedance at 81 and 89 kOhm. At code +15, the highest
-tap, the same meter reads 0.10 mV low at slow. These come from ``signoff sim
-signoff/ninvref.toml trim_meter --corner tt`` and ``--corner slow`` on commit
-05d22d8.
+0.080 mV low at tt, 0.086 mV at slow and 0.075 mV at fast (meter_reading, at
+most 0.1 mV). Over every code the worst reading is 0.11 mV low, at slow, and
+no code moves. These come from the CI run on commit 907bb76 named above.
 
 For example, a part reads V0 = 1.0263 V, which is 16.6 mV low. 16.6 / 5.69 is
 2.92, so the code is +3 (TRIM[4:0] = 00011). VREF then reads about
@@ -471,25 +467,38 @@ Start-up and brown-out
 ----------------------
 
 The reference starts by itself on supply ramps of 10 us and 1 ms, the two
-that the benches run. A
-start-up circuit pulls the amplifier's output and the bias line down until
-both the bias current and the core current flow, then releases. It has no
-latch, so it acts again after every brown-out. VREF stays within 1 % of its
-final value from 8.39 us after VDD crosses 2.3 V at the latest, over the
-corners, both ramps and both supply ends (startup_settle), and within
-9.02 us over the mismatch samples at slow.
+that the benches run. A start-up circuit pulls the amplifier's output and the
+bias line down until both the bias current and the core current flow, then
+releases. It has no latch, so it acts again after every brown-out. VREF
+stays within 1 % of its final value from 11.5 us after VDD crosses 2.3 V at
+the latest, over the corners, both ramps and both supply ends
+(startup_settle), and within 13.1 us over the mismatch samples at slow.
+
+The code follows VDDD. Until VDDD passes the VDDD-good detector's rising
+threshold every select holds code 0, so VREF settles at TAP16 first. The
+rising threshold lies between 0.93 and 0.99 V and the falling one between
+0.88 and 0.96 V over the corners, the supplies and the mismatch samples
+(vdddok_rise, vdddok_fall and their mismatch rows). Once VDDD passes it, all
+five bits are released together and VREF moves once to the trimmed tap. Over
+the power-up orders of the sequence rows at codes -16 and +15, VREF holds
+within 0.21 % of the code-0 value before the release, stays within 0.40 % of
+the band between the two values after it, and settles within 1 % of the
+final value 3.21 us after the release at the latest (seq_hold, seq_band,
+seq_settle), and within 0.25 %, 0.37 % and 4.51 us on 10 ms ramps at slow
+and 3.6 V (seq10 rows). A falling VDDD with VDD held takes VREF back to TAP16
+by the same rule.
 
 With the trim register in the loop, VREF first settles at code 0, within
-8.06 us of VDD crossing 2.3 V, and moves to the loaded code within
-1.51 us of the loading clock edge (trimreg_power bench). While VDDD is low
-the shifters give code 0 whatever the register holds. A brown-out of VDDD
-that may have upset the register must be followed by a reset and a new load.
+11.6 us of VDD crossing 2.3 V, and moves to the loaded code within 2.48 us of
+the loading clock edge (trimreg_power bench). A brown-out of VDDD that may
+have upset the register must be followed by a reset and a new load.
 
 When VDD dips to 0.8 or 1.5 V and returns in 100 ns or 1 us, VREF rises at
-most 3.85 % above its settled value and is back within 1 % 4.68 us
-after VDD has returned (brownout_peak, brownout_recover). A dip to 1.5 V keeps
-the reference running. A dip to 0.8 V stops it, and it restarts as from
-power-up.
+most 2.00 % above its settled value and is back within 1 % 5.91 us after VDD
+has returned (brownout_peak, brownout_recover). A dip to 1.5 V keeps the
+reference running. A dip to 0.8 V stops it, and it restarts as from
+power-up, at the trimmed code, because VDDD and the detector's output stay
+up.
 
 .. image:: plots/startup.png
 
@@ -497,7 +506,7 @@ Output noise
 ------------
 
 The output noise at code 0 and tt comes from a .noise analysis of the whole
-circuit (noise bench). The rppd resistors run through an OSDI model, so the
+circuit (noise bench, in the CI run on commit 907bb76). The rppd resistors run through an OSDI model, so the
 rppd_noise bench checks first that .noise sees their noise: three series
 resistors read 1.0004 of 4kTR at 100 kHz. The amplifier's input pair sets
 the flicker noise, and the gain from the PTAT voltage to VREF (about 6.6)
@@ -513,13 +522,13 @@ multiplies it.
      - 373
      - nV/rtHz
    * - density at 10 Hz
-     - 3470
+     - 3466
      - nV/rtHz
    * - 0.1 to 10 Hz
      - 27.6
      - uV rms
    * - 10 Hz to 100 kHz
-     - 79.9
+     - 79.3
      - uV rms
 
 Taken as Gaussian, 0.1 to 10 Hz noise of 27.6 uV rms is about 180 uV
@@ -532,16 +541,17 @@ Load limits
 -----------
 
 VREF must drive a high-impedance input, such as the gate of a buffer or of an
-LDO's error amplifier. Its DC output impedance is 81 kOhm at code 0
-(noise bench), the mux tree's switches and part of the R2 string, so each
-10 nA drawn from VREF moves it by about 0.8 mV. The same holds for the meter
+LDO's error amplifier. Its DC output impedance at code 0 is 92.6 kOhm at tt
+and at most 105.8 kOhm (fast) over the corners (zout_dc, noise bench), the
+mux tree's switches and part of the R2 string, so a DC load of 4.7 nA moves
+VREF by 0.5 mV at the worst corner, and each 10 nA by about 1 mV. The same holds for the meter
 of the trim procedure. A switched-capacitor ADC
 input must sit behind a buffer: a 1 pF sampling capacitor recharged at 1 MHz
 draws about 1 uA on average, which would move VREF by some 80 mV.
 
 Every bench loads VREF with 10 pF. A larger capacitance does not disturb the
 core loop, which closes before the mux tree, but it slows settling with a
-time constant of about 81 kOhm times the load.
+time constant of about 93 kOhm times the load.
 
 Supply stress
 -------------
@@ -550,12 +560,11 @@ Every sg13_hv MOS of every block stays within the kit's 3.3 V rating on
 |VGS|, |VDS|, |VGD| and |VGB| at VDD = 3.6 V, through a 10 us ramp, dips of
 VDD to 0.8 and 1.5 V with 100 ns returns, and a drop of VDDD
 (stress_kept, at most 3.18 V, at fast). The level shifters and the mux tree
-run on the trim rail VDDT, which follows VDD and is held at most 2.96 V
+run on the trim rail VDDT, which follows VDD and is held at most 2.93 V
 (vddt_max, at slow), so the trim path also keeps within the HV model card's
 3.0 V safe-operating area. The rail and the VDDD-good detector draw at most
-TRIM_CURRENT uA from VDD (trim_current). These figures come from the run
-named in the README. Every npn13G2 stays diode-connected, with VCE at most
-0.80 V.
+1.81 uA from VDD (trim_current, fast, 3.6 V). These figures come from the
+run named above. Every npn13G2 stays diode-connected.
 
 Layout
 ------
@@ -582,7 +591,7 @@ M5Fil.h/k). The stock fill places no Activ, GatPoly or Metal1 shapes, and on
 Metal2 to Metal5 a 95 um block cannot reach 35 %. These rules are met by the
 chip's fill around the soft block. flow_violations leaves them out, and the
 flow prints them apart as density_violations (13, in the run on commit
-8534c10 named above).
+907bb76 named above).
 
 .. image:: ninvref_core_layout.png
 
@@ -590,7 +599,8 @@ Curves
 ------
 
 Each plot is drawn by ``tools/datasheet_plots.py`` from the records of the
-run named below (``make plots``).
+CI run on commit 907bb76 (``make plots SPEC=...``), and names that run in its
+corner.
 
 .. image:: plots/vref_temperature.png
 

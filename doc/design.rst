@@ -116,7 +116,7 @@ master. VG therefore follows VDD by itself, and the amplifier never swings VG
 with the supply. The compensation is a grounded RC on the first-stage output
 OUTB: two 63 um cmim in parallel (12 pF) in series with 31 kOhm of rppd. Its
 zero sits near 0.4 MHz, above the crossover of 0.12 to 0.15 MHz, and the loop
-has 94 to 97 degrees of margin and 47 to 53 dB of DC gain over the corners
+has 94 to 98 degrees of margin and 47 to 53 dB of DC gain over the corners
 (loop bench). Each cmim stays under the kit's largest MIM of 75 um square.
 
 We used Miller compensation from VG to OUTB at first. It coupled every VDD
@@ -125,7 +125,7 @@ high (see doc/failures.rst). With OUTB referred to VSS nothing couples the
 supply into the second stage, so the feed-forward capacitor that Miller
 compensation needed for rejection at 10 kHz is gone too. The source resistor
 keeps the second stage's current error small when OUTB has drifted while VDD
-was low. Supply rejection is 56.5 dB or more at 10 kHz (psrr bench).
+was low. Supply rejection is 56.7 dB or more at 10 kHz (psrr bench).
 
 The loop bench breaks the loop at VG between the amplifier and the mirror and
 injects a voltage and a current there in two ac runs, combined by Middlebrook's
@@ -145,8 +145,8 @@ dips VDD to 0.8 or 1.5 V for 40 us and brings it back in 100 ns or 1 us, at
 codes -16 and +15. During a 1.5 V dip the reference keeps working, and during
 a 0.8 V dip the start-up pulls VG and PB down. On the return VG rides up with
 VDD on the mirror's gate capacitance, so the branch currents overshoot only
-while OUTB settles. The worst peak is about 4 % above the settled VREF at the
-fast corner, and VREF is back within 1 % after at most 5 us (README).
+while OUTB settles. The worst peak is 2.0 % above the settled VREF at the
+fast corner, and VREF is back within 1 % after at most 5.9 us (README).
 
 Bias and start-up
 -----------------

@@ -256,11 +256,11 @@ locked limits it includes.
        area.
      - serious
      - The trim path runs on VDDT from ninvref_rail: a feed on PB, a clamp
-       of three NMOS diodes and a 0.6 pF cmim. VDDT reaches at most 2.96 V
+       of three NMOS diodes and a 0.6 pF cmim. VDDT reaches at most 2.93 V
        (slow, 3.6 V) through the start-up ramp, the VDD dips and the VDDD
-       dip, and the worst device of every block is 3.18 V (fast), on
-       ``signoff sim signoff/ninvref.toml stress --corner tt,slow,fast`` on
-       commit 303e9b6. zout_dc is held at every corner, 2.3 V at slow.
+       dip, the worst device of every block is 3.18 V (fast), and the rail
+       and detector draw at most 1.81 uA, in the CI run on commit 907bb76.
+       zout_dc is held at every corner (at most 105.8 kOhm, fast).
      - stress_kept (every block, every corner); vddt_max and trim_current
        (own rows); zout_dc at every corner
    * - R25

@@ -33,6 +33,9 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     re.IGNORECASE | re.MULTILINE)
 
 
+# the VDDD records start and end below the detector's lowest threshold (0.85 V)
+VDDD_LOW = 0.81
+
 class ModelBenchError(Exception):
     pass
 
@@ -159,10 +162,13 @@ def supply_fit(folder, vdd, vddd):
 
     rise = table(folder, "vddd_rise.txt", 2)
     drop = table(folder, "vddd_fall.txt", 2)
-    if abs(rise[0][0]) > 1e-6 or abs(rise[-1][0] - vddd) > 1e-6:
-        raise ModelBenchError(f"vddd_rise.txt: the sweep does not run from 0 to {vddd:g} V")
-    if abs(drop[0][0] - vddd) > 1e-6 or abs(drop[-1][0]) > 1e-6:
-        raise ModelBenchError(f"vddd_fall.txt: the sweep does not run from {vddd:g} to 0 V")
+    # the falling record opens on VDDD held at its level; its last such point starts the fall
+    while len(drop) > 1 and drop[1][0] >= drop[0][0]:
+        drop.pop(0)
+    if rise[0][0] > VDDD_LOW or abs(rise[-1][0] - vddd) > 1e-6:
+        raise ModelBenchError(f"vddd_rise.txt: the sweep does not run from {VDDD_LOW:g} V or less to {vddd:g} V")
+    if abs(drop[0][0] - vddd) > 1e-6 or drop[-1][0] > VDDD_LOW:
+        raise ModelBenchError(f"vddd_fall.txt: the sweep does not run from {vddd:g} V to {VDDD_LOW:g} V or less")
     # the code switching is a jump, so only the band is checked here
     low, high = VREF_BAND
     for name, rows in (("vddd_rise.txt", rise), ("vddd_fall.txt", drop)):

@@ -45,83 +45,92 @@ budget and its benches.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/ninvref.toml`,
-the run that `make check` makes, in the clean-clone run of `.ci/run` on commit 5dee740, which ended SIGNOFF PASS. The core (ninvref_core) is
-simulated from its extracted layout (capacitance only) and every other cell
-from its schematic. The tt column is the typical corner (tt, 3.3 V, 27 C),
-taken at the worst of the supply, temperature and ramp points that the row
-names. The last column is the worst value over all three corners, and where
-it fell. slow is ss, 2.3 V and -40 C with wcs passives, fast is ff, 3.6 V and
-125 C with bcs passives.
+the run that `make check` made in the clean-clone run of `.ci/run` on commit
+907bb76, except the four model rows. The core (ninvref_core) is simulated
+from its extracted layout (capacitance only) and every other cell from its
+schematic. The tt column is the typical corner (tt, 3.3 V, 27 C), taken at
+the worst of the supply, temperature and ramp points that the row names. The
+last column is the worst value over all three corners, and where it fell.
+slow is ss, 2.3 V and -40 C with wcs passives, fast is ff, 3.6 V and 125 C
+with bcs passives.
+
+That run ended SIGNOFF FAIL, for one reason: the model bench stopped in its
+VDDD sweep at tt, where the VDDD-good detector flips ('timestep too small' in
+an npn13G2 unit at VDDD = 0.935 V), so the model rows had no value and the
+planted tree fault, which those rows catch, could catch nothing. The bench
+now ramps VDDD in a transient, as the vdddok bench does, and the model rows
+below come from `signoff sim signoff/ninvref.toml model --corner tt,slow,fast`
+on the tree with that change (MODEL_COMMIT). The whole of CI was not run again
+after that change.
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
-| trim_step | at most 8 mV | 5.68 mV | 5.68 mV, fast |
+| trim_step | at most 8 mV | 5.68 mV | 5.68 mV, slow |
 | trim_range | at least 2 codes | 15 codes | 14 codes, fast |
 | tc_box | at most 50 ppm/C | 13.3 ppm/C (2.3 V) | 13.8 ppm/C, slow, 2.3 V |
-| tc_typical (stretch) | at most 25 ppm/C | 12.4 ppm/C | tt only |
-| accuracy | at most 18 mV | 2.92 mV (2.3 V) | 3.11 mV, slow, 2.3 V |
-| line_regulation | at most 4 mV | 0.32 mV (125 C) | 0.33 mV, fast, 125 C |
-| psrr_10k | at least 40 dB | 57.5 dB | 56.4 dB, fast |
-| psrr_dc (stretch) | at least 60 dB | 86.1 dB | 70.9 dB, fast |
-| phase_margin | at least 55 deg | 95.8 deg | 93.8 deg, fast |
-| startup_settle | at most 50 us | 5.87 us (10 us ramp, 3.6 V) | 8.39 us, slow, 10 us ramp, 3.6 V |
-| bias_startup | at most 50 us | 0 us | 2.52 us, slow, 10 us ramp, 3.6 V |
-| supply_current | at most 45 uA | 27.7 uA | tt only |
-| model_agreement, real-number model against the transistors | at most 2 mV | 0.32 mV | tt only |
+| tc_typical (stretch) | at most 25 ppm/C | 12.6 ppm/C | tt only |
+| accuracy | at most 18 mV | 2.91 mV (2.3 V) | 3.10 mV, slow, 2.3 V |
+| line_regulation | at most 4 mV | 0.29 mV (125 C) | 0.29 mV, slow, 125 C |
+| psrr_10k | at least 40 dB | 63.7 dB | 56.7 dB, slow |
+| psrr_dc (stretch) | at least 60 dB | 86.1 dB | 68.7 dB, fast |
+| phase_margin | at least 55 deg | 95.9 deg | 93.9 deg, fast |
+| startup_settle | at most 50 us | 7.95 us (10 us ramp, 3.6 V) | 11.5 us, slow, 10 us ramp, 2.3 V |
+| bias_startup | at most 50 us | 1.96 us (10 us ramp, 3.6 V) | 5.89 us, slow, 10 us ramp, 3.6 V |
+| supply_current | at most 45 uA | 29.0 uA | tt only |
+| model_agreement, real-number model against the transistors | at most 2 mV | MODEL_AGREEMENT | tt only |
 | logic_bench, failed checks around the model | none | 0 | tt only |
 | logic_reset, output bits unknown after reset | none | 0 | tt only |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 15.04 ns (slow) | tt only |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.233 ns (fast) | tt only |
 | flow_violations, routing and DRC after detailed route, without the density rules | none | 0 | tt only |
 
-The mismatch rows draw fixed-seed samples. Each is given as its worst sample,
-and the mean and sigma over its samples.
+The mismatch rows draw fixed-seed samples. Each is given as its worst sample.
 
-| row | limit | samples | worst | mean | sigma |
-|---|---|---|---|---|---|
-| trim_accuracy (tt) | -4 to 4 mV | 30 | 2.91 mV | 0.43 mV | 1.72 mV |
-| trim_range_mismatch (tt) | at least 2 codes | 30 | 8 codes | 12.9 codes | 1.96 codes |
-| tc_box_mismatch (every corner, both supply ends) | at most 50 ppm/C | 60 | 33.2 ppm/C (slow, 2.3 V) | 14.2 ppm/C | 6.1 ppm/C |
-| accuracy_mismatch (every corner, both supply ends) | at most 18 mV | 60 | 7.01 mV (slow, 2.3 V) | 3.20 mV | 1.44 mV |
-| startup_mismatch (slow, both ramps and supply ends) | at most 50 us | 40 | 9.02 us | 4.15 us | 4.21 us |
-
-untrimmed_spread is a stretch row and misses: its mean plus or minus three
-sigma spans -52.9 to 54.3 mV over these 30 samples, against 50 mV. The same row
-over 100 other samples read -37.4 to 36.4 mV (doc/mismatch100.rst), so we
-read the 30-sample sigma as a high draw, but the miss stands in
-`signoff/pending`.
+| row | limit | samples | worst |
+|---|---|---|---|
+| trim_accuracy (tt) | -4 to 4 mV | 30 | 2.64 mV |
+| untrimmed_spread (tt, stretch) | -50 to 50 mV, mean plus or minus 3 sigma | 30 | -44.0 to 42.4 mV |
+| trim_range_mismatch (tt) | at least 2 codes | 30 | 10 codes |
+| tc_box_mismatch (every corner, both supply ends) | at most 50 ppm/C | 60 | 31.7 ppm/C (slow, 2.3 V) |
+| accuracy_mismatch (every corner, both supply ends) | at most 18 mV | 60 | 6.63 mV (slow, 2.3 V) |
+| startup_mismatch (slow, both ramps and supply ends) | at most 50 us | 40 | 13.1 us (10 us ramp, 3.6 V) |
+| vdddok_rise_mismatch (tt, 2.3, 3.0 and 3.6 V) | 0.85 to 1.0 V | 30 | 0.988 V |
+| vdddok_fall_mismatch (tt, 2.3, 3.0 and 3.6 V) | 0.85 to 1.0 V | 30 | 0.950 V |
 
 The project adds rows of its own, each for a case of the design review. They
-hold in the same run at every corner.
+hold in the same run at every corner unless the row says otherwise.
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
 | loop_method, known loop's margin error | at most 0.5 deg | 0.0007 deg | 0.0007 deg |
-| startup_final, VREF at the end against its DC solution | at most 1 % | 0.0005 % | 0.0005 %, tt |
-| bias_final, amplifier bias at the end against its DC solution | at most 5 % | under 0.0001 % | 0.0002 %, slow |
-| stress_kept, mirror, amplifier, start-up, bias and pair at 3.6 V | at most 3.3 V | 2.98 V | 3.18 V, fast |
-| brownout_peak, VREF above settled after a supply dip | at most 5 % | 3.28 % | 3.85 %, fast |
-| brownout_recover, back within 1 % after the dip | at most 50 us | 4.59 us | 4.68 us, slow |
-| regpower_settle, VREF at code 0 with the trim register in reset | at most 50 us | 5.73 us | 8.06 us, slow |
-| regload_settle, VREF after the register loads code -1 (0.1 %) | at most 10 us | 1.33 us | 1.51 us, fast |
-| rppd_thermal, rppd noise against 4kTR at 100 kHz | 0.95 to 1.05 | 1.0004 | tt only |
-| noise_1k, output noise density at 1 kHz | at most 500 nV/rtHz | 373 nV/rtHz | tt only |
+| startup_final, VREF at the end against its DC solution | at most 1 % | 0.0004 % | 0.0004 %, slow |
+| bias_final, amplifier bias at the end against its DC solution | at most 5 % | 0.0001 % | 0.0001 %, tt |
+| stress_kept, every block's HV MOS through ramp, dips and a VDDD drop at 3.6 V | at most 3.3 V | 3.00 V | 3.18 V, fast |
+| vddt_max, the trim rail's highest value at 3.6 V | at most 3.0 V | 2.51 V | 2.93 V, slow |
+| trim_current, the rail's and the detector's VDD current, 2.3 and 3.6 V | at most 2 uA | 1.28 uA (3.6 V) | 1.81 uA, fast, 3.6 V |
+| vdddok_rise, VDDD where the code is released, 2.3 to 3.6 V | 0.85 to 1.0 V | 0.966 V | 0.988 V, slow |
+| vdddok_fall, VDDD where the code returns to 0 | 0.85 to 1.0 V | 0.928 V | 0.884 V, fast, 2.3 V |
+| seq_hold, VREF at code 0 before the release, sequences 2 to 5 | at most 1 % | 0.21 % | 0.21 %, tt |
+| seq_band, VREF outside the code-0 to final band after it | at most 1 % | 0.40 % | 0.40 %, tt |
+| seq_settle, release to within 1 % of the final value | at most 10 us | 2.83 us | 3.21 us, fast |
+| seq10_hold, seq10_band, seq10_settle, 10 ms ramps (slow, 3.6 V) | 1 %, 1 %, 10 us | slow only | 0.25 %, 0.37 %, 4.51 us |
+| brownout_peak, VREF above settled after a supply dip | at most 5 % | 1.52 % | 2.00 %, fast |
+| brownout_recover, back within 1 % after the dip | at most 50 us | 5.20 us | 5.91 us, slow |
+| brownout_settled, VREF before each dip against its DC solution | at most 0.1 % | 0.00001 % | 0.0001 %, slow |
+| meter_reading, V0 through a 1.2 GOhm meter against the unloaded walk | at most 0.1 mV | 0.080 mV | 0.086 mV, slow |
+| regpower_settle, VREF at code 0 with the trim register in reset | at most 50 us | 7.91 us | 11.6 us, slow |
+| regload_settle, VREF after the register loads code -1 (0.1 %) | at most 10 us | 2.36 us | 2.48 us, slow |
+| rppd_thermal, rppd noise against 4kTR at 100 kHz | 0.95 to 1.05 | 1.000 | tt only |
+| noise_1k, output noise density at 1 kHz | at most 500 nV/rtHz | 374 nV/rtHz | tt only |
 | noise_band, output noise from 0.1 to 10 Hz | at most 50 uV rms | 27.6 uV rms | tt only |
-| zout_dc, VREF's DC output impedance | at most 150 kOhm | 81 kOhm | tt only |
+| zout_dc, VREF's DC output impedance | at most 150 kOhm | 92.6 kOhm | 105.8 kOhm, fast |
+| model_shipped, committed model file against the transistors, 338 points and 396 held-out points | at most 2 mV | MODEL_SHIPPED | tt only |
+| model_startup, model and transistors disagree on VREF within 1 %, two ramps | at most 10 us | MODEL_STARTUP | tt only |
+| model_brownout, the same through dips to 1.5 and 0.8 V | at most 10 us | MODEL_BROWNOUT | tt only |
 
-Rows added since that run, each for a case of the review after sign-off, were
-run bench by bench on this tree with `signoff sim signoff/ninvref.toml BENCH
---corner CORNER`. The model rows come from `signoff sim signoff/ninvref.toml
-model logic flow --corner tt` on commit 8534c10, and the others from runs on
-commit 05d22d8. The corners not listed were not run.
-
-| row | limit | tt | other corners run |
-|---|---|---|---|
-| model_shipped, committed model file against the transistors, 338 points and 396 held-out points | at most 2 mV | 0.325 mV | tt only |
-| model_startup, model and transistors disagree on VREF within 1 %, two ramps | at most 10 us | 0.54 us | tt only |
-| model_brownout, the same through dips to 1.5 and 0.8 V | at most 10 us | 5.45 us | tt only |
-| brownout_settled, VREF before each dip against its DC solution | at most 0.1 % | 0.00002 % | 0.00004 % slow, 0.00001 % fast |
-| meter_reading, V0 through a 1.2 GOhm meter against the unloaded walk | at most 0.1 mV | 0.071 mV | 0.078 mV slow, 0.064 mV fast |
+The planted faults comp_on_supply (caught by psrr_10k) and trimreg_reset_code
+(caught by logic_bench) were caught in that run. tree_inputs_swapped could
+not be judged there, because model_agreement had no value (see above).
 
 The register's flow runs the platform's density fill (`USE_FILL = 1`). With
 it TopMetal1 and TopMetal2 meet their density rules, and the flow prints the
@@ -131,18 +140,19 @@ Metal1 to Metal5 (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k
 to M5Fil.h/k). The stock fill places no Activ, GatPoly or Metal1 shapes, and
 on Metal2 to Metal5 a 95 um block cannot reach 35 %. The chip's fill around
 the soft block meets these rules, and `signoff/pending` keeps them under
-flow_density (the flow bench in the same run on commit 8534c10).
+flow_density.
 
 The core's own configuration, `signoff/ninvref_core.toml`, signs off the
-drawn core alone: the kit's DRC deck finds no error, LVS matches, and
-ptat_current, the current at which VA equals VB, is 5.11 uA at tt, 3.61 uA at slow and 7.50 uA at fast (3.4 to 7.8 uA),
-on the extracted netlist. The cell is 95.6 by 142.9 um. Our own rule script
-finds no LU.b or wide-line spacing fault in it.
+drawn core alone and ended SIGNOFF PASS in the same CI run: the kit's DRC
+deck finds no error, LVS matches, ptat_current is within its 3.4 to 7.8 uA
+on the extracted netlist, and the planted layout fault is caught. The cell is
+95.6 by 142.9 um. Our own rule script finds no LU.b or wide-line spacing
+fault in it.
 
-The crossings of the specification's ranges (doc/crossings.rst) and 100
-mismatch samples (doc/mismatch100.rst) are run outside CI, with their misses
-recorded there. `signoff/pending` lists what is not built or not met yet, with
-its reason.
+The crossings of the specification's ranges (doc/crossings.rst), 100
+mismatch samples of the trim (doc/mismatch100.rst) and the model sweeps
+(doc/sweeps.rst) are run outside CI, with their misses recorded there.
+`signoff/pending` lists what is not built or not met yet, with its reason.
 
 ## Use
 
@@ -180,8 +190,15 @@ layout fault. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-`.ci/run` installs what the build uses and runs `make check`. The last whole
-run took 20 minutes for `make check` (1212 s on 8 cores).
+`.ci/run` installs what the build uses and runs `make check`, which runs the
+two configurations side by side and prints each one's time. The last whole
+run, on commit 907bb76 on an otherwise idle machine with 8 cores, took 38.5
+minutes for `.ci/run`: 2156 s for `signoff/ninvref.toml` and 15 s for
+`signoff/ninvref_core.toml`, against an aim of 30 minutes. The startup bench
+with its 40 mismatch samples (4300 core-seconds), the sequence rows (2060),
+the trim and tc benches (1870 and 1760) and the register's power-up bench
+(1200) take most of it, and `signoff/pending` keeps the aim open under
+ci_time.
 
 ## Files
 
