@@ -623,8 +623,8 @@ whole-circuit simulations. At tt the model stays within 0.33 mV of the
 transistors from -40 to 125 C at codes -16, 0 and +15 and 2.3, 3.3 and
 3.6 V, and at every code at 27 C and 3.3 V (model_agreement, at most 2 mV),
 and the committed file does the same there and at 396 points between them
-(model_shipped). It starts when VDD passes 1.74 V, keeps running down to
-1.28 V, and takes the code once VDDD passes 0.96 V, until VDDD falls below
-0.94 V, as the VDDD-good detector does. These figures come from ``make
-model-params`` on commit fa913e4 (doc/model.rst). doc/sweeps.rst gives its
+(model_shipped). It starts when VDD passes 1.94 V, keeps running down to
+1.28 V, and takes the code once VDDD passes 0.97 V, until VDDD falls below
+0.93 V, as the VDDD-good detector does. These figures come from the model
+bench run named in doc/model.rst. doc/sweeps.rst gives its
 tables over every code, temperature and supply.

@@ -492,3 +492,14 @@ too small' in an npn13G2 unit at 0.96 V at slow and 0.89 V at fast, with 1 mV
 steps and raised iteration limits alike, and a transient ramp of VDDD stopped
 in another unit. The tt bench, which CI runs, solves. doc/sweeps.rst records
 the miss and gives the tables at tt. Not fixed yet.
+
+VDDD sweep stopped at the detector's flip
+-----------------------------------------
+
+After C3 went to 12 by 12 um and the rail's clamp to 3 um, the model bench's
+DC sweep of VDDD down from 1.2 V stopped at 0.935 V at tt, 'timestep too
+small' in an npn13G2 unit, right where the detector's OK falls. It stopped
+the model rows of the clean-clone CI run on commit 907bb76. The deck now
+ramps VDDD from 0.8 V to the corner's level and back at 2 mV/us from
+discharged nodes, as the vdddok bench does, keeping each edge's record, and
+the bench reads the thresholds from those records.

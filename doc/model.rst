@@ -90,14 +90,14 @@ names the command and the commit that fitted it.
      - 0.130 mV/V, 0.78 uV/V per K
      - TAP16 against temperature at 2.3, 3.3 and 3.6 V, block
    * - VSTART, DELAY_NS, TAU_NS
-     - 1.739 V, 2722 ns, 1442 ns
+     - 1.944 V, 2734 ns, 1435 ns
      - whole circuit, VDD and VDDD ramping in 1 us and in 10 us
    * - VSTOP
      - 1.285 V
      - whole circuit, VDD falling from 3.3 V in 1 ms
    * - VDDD_ON, VDDD_OFF
-     - 0.9625 V, 0.9375 V
-     - whole circuit at code -1, VDDD swept up from 0 V and down again
+     - 0.9689 V, 0.9277 V
+     - whole circuit at code -1, VDDD ramping up from 0.8 V and down again
 
 VG0 and XTI are an effective pair. The branch current is not exactly PTAT,
 because R3 has its own temperature coefficient, and over -40 to 125 C the fit
@@ -123,8 +123,10 @@ back within 1 % about 5 us later than the circuit (model_brownout below).
 The VDDD thresholds are where VREF passes half way between code 0 and the
 code on the pins (code -1, one step apart), the last time on the way up and
 the first time on the way down. The VDDD-good detector sets both, and the
-sweep's 5 mV steps read 0.9625 and 0.9375 V at tt, where the vdddok bench
-reads 0.966 and 0.928 V.
+ramps read 0.969 and 0.928 V at tt, where the vdddok bench reads 0.966 and
+0.928 V at the same rate. DC sweeps of VDDD stopped in an npn13G2 unit at
+the detector's flip (doc/failures.rst), so the deck ramps VDDD at 2 mV/us in
+two transients, as the vdddok bench does.
 
 Model bench
 -----------
@@ -148,8 +150,8 @@ runs the model in Icarus and prints every fitted parameter and its figures.
        in 10 us
    * - ``supply.sp``
      - the whole circuit at code -1 with the pins on VDDD: VDD falling from
-       the corner's supply to 0 V in 1 ms, then VDDD swept up from 0 V and
-       down again
+       the corner's supply to 0 V in 1 ms, then, from discharged nodes, VDDD
+       ramping from 0.8 V up to the corner's level and back at 2 mV/us
    * - ``whole.sp``
      - the whole circuit at every code at 27 C and 3.3 V, each from its own
        operating point, and from -40 to 125 C at codes -16, 0 and +15 at 2.3,
@@ -215,12 +217,12 @@ parameter file for ``make model-params``.
 Results at tt
 -------------
 
-These come from ``make model-params`` (``signoff sim signoff/ninvref.toml
-model --corner tt``) on commit fa913e4, whose local changes at the time were
-in ``doc/`` only, the run that wrote the committed file. shipped_error_mv
-there was read against the file committed before it, because the bench
-compares the file in ``model/``. The bench took 14 minutes beside other
-simulations on the same eight cores.
+These come from ``signoff sim signoff/ninvref.toml model --corner tt --out
+build/exp/m`` on commit 7f0150f, whose local changes at the time were in
+``doc/`` and the bench's time limit, the run whose fit was copied into
+``model/`` as ``make model-params`` does. shipped_error_mv there was read
+against the file committed before it, which has the same static parameters.
+The bench took 14 minutes beside other simulations on the same eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -229,25 +231,25 @@ simulations on the same eight cores.
      - value
      - worst point
    * - error_mv
-     - 0.328 mV
+     - 0.329 mV
      - 125 C, 2.3 V, code +15
    * - heldout_error_mv
-     - 0.226 mV
+     - 0.227 mV
      -
    * - shipped_error_mv
-     - 0.314 mV (the file before this fit)
+     - 0.329 mV (the file before this fit)
      - 125 C, 2.3 V, code +15
    * - ramp_disagree_us
-     - 1.3 us
+     - 0.38 us
      -
    * - dip_disagree_us
-     - 4.65 us
-     - from 104.2 us, after the 0.8 V dip
+     - 5.5 us
+     - from 104.3 us, after the 0.8 V dip
 
 The worst static point is where the supply term bends (doc/sweeps.rst).
 Through the 1.5 V dip the model keeps running, and the longest stretch on
 which the two disagree comes after the 0.8 V dip, where the model, which
-restarts from 0 V after DELAY_NS, is back within 1 % 4.65 us later than the
+restarts from 0 V after DELAY_NS, is back within 1 % 5.5 us later than the
 circuit.
 
 The planted fault ``tests/faults/tree_inputs_swapped.patch`` crosses the two
