@@ -271,8 +271,8 @@ locked limits it includes.
      - The stack is gone. The shifter is held by the VDDD-good detector's
        OK, and weak NMOS hold the pin, the input inverter's output and the
        PMOS stacks' middle nodes at VSS while OK is low.
-     - make crossings (doc/crossings.rst); the crossing's pending row is
-       removed when every case solves
+     - make crossings (doc/crossings.rst), where every case now solves; the
+       crossing's pending row is removed
    * - R26
      - On a 10 ms ramp at slow and 3.6 V the shifters resolved one by one
        near VDDD = 0.735 V and VREF walked up to +3.8 % through four other
@@ -379,8 +379,10 @@ locked limits it includes.
        routed one (537 um2), and doc/mismatch100.rst ran on an earlier
        circuit with six runs that did not solve.
      - moderate
-     - ``make sweeps``, ``make mismatch100`` and ``make crossings`` were run
-       again on the final netlists, and each document names its commit.
+     - ``make sweeps``, ``make crossings`` and the trim part of ``make
+       mismatch100`` were run again on the final netlists, and each document
+       names its commit. The sweeps solved at tt only, and the tc part of the
+       100 samples was not run again, both listed in ``signoff/pending``.
      - doc/sweeps.rst, doc/mismatch100.rst, doc/crossings.rst
    * - R37
      - ``signoff sim benches/blocks/trim.toml trim_novddd --corner tt`` stopped

@@ -58,10 +58,11 @@ That run ended SIGNOFF FAIL, for one reason: the model bench stopped in its
 VDDD sweep at tt, where the VDDD-good detector flips ('timestep too small' in
 an npn13G2 unit at VDDD = 0.935 V), so the model rows had no value and the
 planted tree fault, which those rows catch, could catch nothing. The bench
-now ramps VDDD in a transient, as the vdddok bench does, and the model rows
-below come from `signoff sim signoff/ninvref.toml model --corner tt,slow,fast`
-on the tree with that change (MODEL_COMMIT). The whole of CI was not run again
-after that change.
+now ramps VDDD in a transient, as the vdddok bench does, its fit is the
+committed parameter file, and the model rows below come from `signoff sim
+signoff/ninvref.toml model --corner tt` on commit 47163e2, which holds that
+file. The whole of CI was not run again after that change, so the planted
+tree fault was not run against the mended bench either.
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
@@ -77,7 +78,7 @@ after that change.
 | startup_settle | at most 50 us | 7.95 us (10 us ramp, 3.6 V) | 11.5 us, slow, 10 us ramp, 2.3 V |
 | bias_startup | at most 50 us | 1.96 us (10 us ramp, 3.6 V) | 5.89 us, slow, 10 us ramp, 3.6 V |
 | supply_current | at most 45 uA | 29.0 uA | tt only |
-| model_agreement, real-number model against the transistors | at most 2 mV | MODEL_AGREEMENT | tt only |
+| model_agreement, real-number model against the transistors | at most 2 mV | 0.329 mV | tt only |
 | logic_bench, failed checks around the model | none | 0 | tt only |
 | logic_reset, output bits unknown after reset | none | 0 | tt only |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 15.04 ns (slow) | tt only |
@@ -124,9 +125,9 @@ hold in the same run at every corner unless the row says otherwise.
 | noise_1k, output noise density at 1 kHz | at most 500 nV/rtHz | 374 nV/rtHz | tt only |
 | noise_band, output noise from 0.1 to 10 Hz | at most 50 uV rms | 27.6 uV rms | tt only |
 | zout_dc, VREF's DC output impedance | at most 150 kOhm | 92.6 kOhm | 105.8 kOhm, fast |
-| model_shipped, committed model file against the transistors, 338 points and 396 held-out points | at most 2 mV | MODEL_SHIPPED | tt only |
-| model_startup, model and transistors disagree on VREF within 1 %, two ramps | at most 10 us | MODEL_STARTUP | tt only |
-| model_brownout, the same through dips to 1.5 and 0.8 V | at most 10 us | MODEL_BROWNOUT | tt only |
+| model_shipped, committed model file against the transistors, 338 points and 396 held-out points | at most 2 mV | 0.329 mV | tt only |
+| model_startup, model and transistors disagree on VREF within 1 %, two ramps | at most 10 us | 0.35 us | tt only |
+| model_brownout, the same through dips to 1.5 and 0.8 V | at most 10 us | 5.55 us | tt only |
 
 The planted faults comp_on_supply (caught by psrr_10k) and trimreg_reset_code
 (caught by logic_bench) were caught in that run. tree_inputs_swapped could
