@@ -165,16 +165,16 @@ column is the specification's, or our own for the rows that
      - limit
      - netlist
    * - trimmed Vref minus target, 27 C, 3.3 V (trim_accuracy)
-     - -2.296
+     - -2.25
      - n/a
-     - 2.914
+     - 2.642
      - mV
      - at least -4, at most 4
      - core extracted, other cells schematic
    * - Vref at the middle code minus target, 3 sigma about the mean (untrimmed_spread)
-     - -52.89
+     - -43.99
      - n/a
-     - 54.3
+     - 42.4
      - mV
      - at least -50, at most 50
      - core extracted, other cells schematic
@@ -193,135 +193,205 @@ column is the specification's, or our own for the rows that
      - at least 2
      - core extracted, other cells schematic
    * - codes left between the trimmed code and either end, every mismatch sample (trim_range_mismatch)
-     - 8
+     - 10
      - n/a
      - 15
      - codes
      - at least 2
      - core extracted, other cells schematic
    * - box coefficient from -40 to 125 C after a 27 C trim (tc_box)
-     - 8.753
-     - 13.3
-     - 13.81
+     - 8.779
+     - 13.31
+     - 13.8
      - ppm/C
      - at most 50
      - core extracted, other cells schematic
    * - box coefficient after a 27 C trim, every mismatch sample (tc_box_mismatch)
-     - 8.487
+     - 9.025
      - n/a
-     - 33.15
+     - 31.71
      - ppm/C
      - at most 50
      - core extracted, other cells schematic
    * - box coefficient at typical (tc_typical)
-     - 12.4
-     - 12.4
-     - 12.4
+     - 12.57
+     - 12.57
+     - 12.57
      - ppm/C
      - at most 25
      - core extracted, other cells schematic
    * - largest distance from target from -40 to 125 C after a 27 C, 3.3 V trim (accuracy)
-     - 1.609
-     - 2.915
-     - 3.111
+     - 1.617
+     - 2.909
+     - 3.102
      - mV
      - at most 18
      - core extracted, other cells schematic
    * - largest distance from target from -40 to 125 C after a 27 C, 3.3 V trim, every mismatch sample (accuracy_mismatch)
-     - 1.058
+     - 1.053
      - n/a
-     - 7.011
+     - 6.625
      - mV
      - at most 18
      - core extracted, other cells schematic
    * - Vref change from 2.3 to 3.6 V (line_regulation)
-     - 0.1036
-     - 0.317
-     - 0.3302
+     - 0.1038
+     - 0.2872
+     - 0.2898
      - mV
      - at most 4
      - core extracted, other cells schematic
    * - supply rejection at 10 kHz (psrr_10k)
-     - 56.42
-     - 57.52
-     - 57.52
+     - 56.7
+     - 63.65
+     - 63.65
      - dB
      - at least 40
      - core extracted, other cells schematic
    * - supply rejection at DC (psrr_dc)
-     - 70.92
+     - 68.74
      - 86.08
      - 86.08
      - dB
      - at least 60
      - core extracted, other cells schematic
    * - core loop phase margin, 10 pF on VREF (phase_margin)
-     - 93.78
-     - 95.79
-     - 97.45
+     - 93.87
+     - 95.89
+     - 97.56
      - deg
      - at least 55
      - core extracted, other cells schematic
    * - VDD current, settled (supply_current)
-     - 27.68
-     - 27.68
-     - 27.68
+     - 28.96
+     - 28.96
+     - 28.96
      - uA
      - at most 45
      - core extracted, other cells schematic
    * - from VDD crossing 2.3 V until Vref stays within 1 %, trim code flipping every shifter (startup_settle)
      - 0
-     - 5.866
-     - 8.393
+     - 7.948
+     - 11.54
      - us
      - at most 50
      - core extracted, other cells schematic
    * - start-up settling, every mismatch sample, at the corner where the kick's release margin is least (startup_mismatch)
      - 0
      - n/a
-     - 9.016
+     - 13.13
      - us
      - at most 50
      - core extracted, other cells schematic
    * - from VDD crossing 2.3 V until the amplifier bias stays within 5 % of its final value (bias_startup)
      - 0
-     - 0
-     - 2.517
+     - 1.955
+     - 5.885
      - us
      - at most 50
      - core extracted, other cells schematic
    * - from VDD crossing 2.3 V until VREF stays within 1 % of its DC value at code 0, with VDDD, the clock and the trim register in reset ramping alongside (regpower_settle)
-     - 3.246
-     - 5.733
-     - 8.055
+     - 5.394
+     - 7.914
+     - 11.58
      - us
      - at most 50
      - core extracted, other cells schematic
-   * - from the clock edge that loads code -1 until VREF stays within 0.1 % of TAP15, about a sixth of a code step (the trim_settle block bench settles steps of up to 31 codes to 0.1 % in 5.68 us at tt, 7.70 us at slow and 5.70 us at fast, ``make blocks`` on commit 1879b32) (regload_settle)
-     - 1.327
-     - 1.327
-     - 1.505
+   * - from the clock edge that loads code -1 until VREF stays within 0.1 % of TAP15, about a sixth of a code step (the trim block bench settles steps of up to 31 codes to 0.1 % in 5 to 7 us) (regload_settle)
+     - 2.357
+     - 2.357
+     - 2.476
      - us
      - at most 10
      - core extracted, other cells schematic
    * - VREF's peak above its settled value after VDD dips to 0.8 or 1.5 V and returns in 100 ns or 1 us, codes -16 and +15 (R20) (brownout_peak)
-     - 2.41
-     - 3.278
-     - 3.854
+     - 1.522
+     - 1.522
+     - 2.003
      - %
      - at most 5
      - core extracted, other cells schematic
    * - from the end of VDD's return until VREF stays within 1 % of its settled value, the same dips and codes (R20, C3) (brownout_recover)
-     - 3.964
-     - 4.591
-     - 4.683
+     - 5.202
+     - 5.202
+     - 5.906
      - us
      - at most 50
      - core extracted, other cells schematic
+   * - largest HV |VGS|, |VDS|, |VGD| or |VGB| in every block: the mirror, the amplifier, the start-up, the bias, the core's input pair and the trim block (rail, detector, shifters, mux tree), through the start-up ramp, VDD dips with 100 ns returns and a VDDD dip at VDD = 3.6 V (the kit's 3.3 V rating) (R5, R18, R24) (stress_kept)
+     - 2.995
+     - 2.995
+     - 3.183
+     - V
+     - at most 3.3
+     - core extracted, other cells schematic
+   * - VDDT's highest value through the stress bench's start-up ramp, VDD dips and VDDD dip (vddt_max)
+     - 2.187
+     - 2.514
+     - 2.933
+     - V
+     - at most 3
+     - core extracted, other cells schematic
+   * - VDD current of the trim rail and the VDDD-good detector, settled, with VDDD present and absent (trim_current)
+     - 0.3091
+     - 1.282
+     - 1.81
+     - uA
+     - at most 2
+     - core extracted, other cells schematic
+   * - VDDD at which the detector releases the code, VDDD rising at 2 mV/us (vdddok_rise)
+     - 0.9303
+     - 0.9657
+     - 0.988
+     - V
+     - at least 0.85, at most 1
+     - core extracted, other cells schematic
+   * - VDDD at which the detector returns the code to 0, VDDD falling at 2 mV/us (vdddok_fall)
+     - 0.8844
+     - 0.9277
+     - 0.9552
+     - V
+     - at least 0.85, at most 1
+     - core extracted, other cells schematic
+   * - the detector's rising threshold, every mismatch sample (vdddok_rise_mismatch)
+     - 0.945
+     - n/a
+     - 0.9878
+     - V
+     - at least 0.85, at most 1
+     - core extracted, other cells schematic
+   * - the detector's falling threshold, every mismatch sample (vdddok_fall_mismatch)
+     - 0.9084
+     - n/a
+     - 0.9497
+     - V
+     - at least 0.85, at most 1
+     - core extracted, other cells schematic
+   * - VREF against the value it holds before the release, from 50 us after VDD passes 2.3 V, codes -16 and +15 (seq_hold)
+     - 0
+     - 0.2143
+     - 0.2143
+     - %
+     - at most 1
+     - core extracted, other cells schematic
+   * - VREF outside the band between the code-0 and final-code values after the release, codes -16 and +15 (seq_band)
+     - 0
+     - 0.3968
+     - 0.3968
+     - %
+     - at most 1
+     - core extracted, other cells schematic
+   * - from the release until VREF stays within 1 % of its final value, codes -16 and +15 (seq_settle)
+     - 0
+     - 2.832
+     - 3.211
+     - us
+     - at most 10
+     - core extracted, other cells schematic
    * - output noise density at 1 kHz, code 0 (noise_1k)
-     - 373.5
-     - 373.5
-     - 373.5
+     - 373.7
+     - 373.7
+     - 373.7
      - nV/rtHz
      - at most 500
      - core extracted, other cells schematic
@@ -332,17 +402,17 @@ column is the specification's, or our own for the rows that
      - uV rms
      - at most 50
      - core extracted, other cells schematic
-   * - VREF's DC output impedance, code 0 (zout_dc)
-     - 81.45
-     - 81.45
-     - 81.45
+   * - VREF's DC output impedance, code 0, at every corner's supply (2.3 V at slow, where VDDT gives the mux the least drive) (zout_dc)
+     - 92.56
+     - 92.56
+     - 105.8
      - kOhm
      - at most 150
      - core extracted, other cells schematic
    * - model against transistors from -40 to 125 C (model_agreement)
-     - 0.3246
-     - 0.3246
-     - 0.3246
+     - 0.3289
+     - 0.3289
+     - 0.3289
      - mV
      - at most 2
      - model against the extracted core and schematics
