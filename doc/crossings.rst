@@ -13,16 +13,17 @@ What was run
 ------------
 
 The figures below come from one run of the command that ``make crossings``
-makes, here with three cores::
+makes, here with five cores::
 
     signoff sim crossings/ninvref_crossings.toml loop psrr line tc startup bias_start brownout \
       --corner ss_cold_3v6,ff_hot_2v3,ss_bcs_cold_2v3,ss_bcs_cold_3v6,ss_bcs_hot_2v3,ss_bcs_hot_3v6,ff_wcs_cold_2v3,ff_wcs_cold_3v6,ff_wcs_hot_2v3,ff_wcs_hot_3v6,ss_hot_2v3,ff_cold_2v3,sf_27c_2v3,fs_27c_2v3 \
-      --samples 0 --out build/crossings -j 3
+      --samples 0 --out build/crossings -j 5
 
-It ran on commit f64afb0, whose circuits and benches are the ones committed
-here (the compact core, the 31 kOhm source resistor, gmin=1e-13), and took
-65 minutes beside a CI run. Every cell is simulated from its schematic except
-ninvref_core, whose netlist is extracted from its layout.
+It ran on commit 7f0150f, whose circuits are the ones committed here (the
+trim rail and the VDDD-good detector, C3 of 12 by 12 um and the 3 um clamp),
+with the solver options unchanged, beside the trim part of the 100 mismatch
+samples and a model bench run. Every cell is simulated from its schematic
+except ninvref_core, whose netlist is extracted from its layout.
 
 ``crossings/ninvref_crossings.toml`` includes ``signoff/ninvref.toml`` as it
 is, so every row, bench and limit is the sign-off one, and adds only the
