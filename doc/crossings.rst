@@ -109,14 +109,11 @@ over the points that the row runs at that corner. A run that did not solve
 counts as a miss. The tables are printed by ``tools/record_table.py`` from the
 run's ``spec/values.csv``.
 
-One thing missed. The brownout bench did not solve at ss_cold_3v6: its first
-case (code -16, dip to 0.8 V, return in 100 ns) stopped with 'Timestep too
-small' in a Q2 unit at 80.09 us, right at the return edge, so brownout_peak
-and brownout_recover have no value there. It stands in ``signoff/pending``.
-Everything else met its limit. The worst margins were psrr_10k at 53.5 dB
-(ff_wcs_hot_3v6), tc_box at 14.0 ppm/C and accuracy at 3.19 mV
-(ff_wcs_cold_2v3, 2.3 V), startup_settle at 8.39 us (ss_cold_3v6) and
-brownout_peak at 4.79 %.
+Every case solved and met its limit. The worst margins were psrr_10k at
+55.9 dB (ss_hot_2v3), tc_box at 14.0 ppm/C and accuracy at 3.19 mV
+(ff_wcs_cold_2v3, 2.3 V), startup_settle at 11.5 us (ss_cold_3v6, 10 us ramp
+to 2.3 V) and brownout_peak at 3.87 % (ff_wcs_hot_3v6). The run took 52
+minutes.
 
 .. list-table::
    :header-rows: 1
@@ -129,88 +126,88 @@ brownout_peak at 4.79 %.
      - psrr_10k (at least 40 dB)
    * - ss_cold_3v6
      - 13.8
-     - 13
-     - 3.11
-     - 0.315
-     - 56.3
+     - 13.2
+     - 3.1
+     - 0.29
+     - 61.8
    * - ff_hot_2v3
-     - 8.94
-     - 8.75
+     - 8.92
+     - 8.78
      - 1.78
-     - 0.33
-     - 56.7
+     - 0.284
+     - 59.7
    * - ss_bcs_cold_2v3
-     - 9.04
-     - 8.65
-     - 1.84
-     - 0.315
-     - 58.7
+     - 9.05
+     - 8.66
+     - 1.85
+     - 0.296
+     - 59
    * - ss_bcs_cold_3v6
-     - 9.04
-     - 9.04
-     - 1.84
-     - 0.315
-     - 58.8
+     - 9.05
+     - 9.05
+     - 1.85
+     - 0.296
+     - 65.3
    * - ss_bcs_hot_2v3
-     - 9.04
-     - 8.65
-     - 1.84
-     - 0.315
-     - 56.7
+     - 9.05
+     - 8.66
+     - 1.85
+     - 0.296
+     - 57.8
    * - ss_bcs_hot_3v6
-     - 9.04
-     - 9.04
-     - 1.84
-     - 0.315
-     - 56.9
+     - 9.05
+     - 9.05
+     - 1.85
+     - 0.296
+     - 61.6
    * - ff_wcs_cold_2v3
      - 14
      - 14
      - 3.19
-     - 0.334
-     - 56.2
+     - 0.277
+     - 57.8
    * - ff_wcs_cold_3v6
      - 14
-     - 13
+     - 13.5
      - 3.19
-     - 0.334
-     - 55.9
+     - 0.277
+     - 61
    * - ff_wcs_hot_2v3
      - 14
      - 14
      - 3.19
-     - 0.334
-     - 54.6
+     - 0.277
+     - 58.8
    * - ff_wcs_hot_3v6
      - 14
-     - 13
+     - 13.5
      - 3.19
-     - 0.334
-     - 53.5
+     - 0.277
+     - 57.2
    * - ss_hot_2v3
      - 13.8
      - 13.8
-     - 3.11
-     - 0.315
-     - 54.6
+     - 3.1
+     - 0.29
+     - 55.9
    * - ff_cold_2v3
-     - 8.94
-     - 8.75
+     - 8.92
+     - 8.78
      - 1.78
-     - 0.33
-     - 58.5
+     - 0.284
+     - 59.9
    * - sf_27c_2v3
      - 13.5
      - 13.5
      - 2.94
-     - 0.325
-     - 56.8
+     - 0.291
+     - 57.6
    * - fs_27c_2v3
      - 13.2
      - 13.2
      - 2.9
-     - 0.313
-     - 56.7
+     - 0.284
+     - 58.3
 
 .. list-table::
    :header-rows: 1
@@ -222,88 +219,88 @@ brownout_peak at 4.79 %.
      - bias_startup (at most 50 us)
      - loop_method (at most 0.5 deg)
    * - ss_cold_3v6
-     - 82.8
-     - 97.6
-     - 8.39
-     - 2.52
+     - 82.9
+     - 97.8
+     - 11.5
+     - 5.89
      - 0.0007
    * - ff_hot_2v3
-     - 65.1
-     - 93.7
-     - 3.22
+     - 65.4
+     - 93.8
+     - 5.35
      - 0
      - 0.0007
    * - ss_bcs_cold_2v3
      - 74.9
-     - 94.5
-     - 5.59
-     - 0.738
+     - 94.6
+     - 8.75
+     - 3.61
      - 0.0007
    * - ss_bcs_cold_3v6
-     - 83.1
-     - 94.6
-     - 5.59
-     - 0.738
+     - 83.2
+     - 94.7
+     - 8.75
+     - 3.61
      - 0.0007
    * - ss_bcs_hot_2v3
-     - 65.1
-     - 94
-     - 4.16
-     - 0
+     - 65.2
+     - 94.1
+     - 6.32
+     - 0.379
      - 0.0007
    * - ss_bcs_hot_3v6
-     - 69.8
-     - 94.1
-     - 4.16
-     - 0
+     - 69.2
+     - 94.2
+     - 6.32
+     - 0.379
      - 0.0007
    * - ff_wcs_cold_2v3
      - 75.1
-     - 97.2
-     - 7.46
-     - 1.51
+     - 97.3
+     - 11.1
+     - 6.44
      - 0.0007
    * - ff_wcs_cold_3v6
-     - 83.5
-     - 97.4
-     - 7.46
-     - 1.51
+     - 83
+     - 97.5
+     - 11.1
+     - 6.44
      - 0.0007
    * - ff_wcs_hot_2v3
-     - 65.1
-     - 96.2
-     - 6.76
+     - 65.6
+     - 96.3
+     - 8.57
      - 0
      - 0.0007
    * - ff_wcs_hot_3v6
-     - 71
-     - 96.3
-     - 6.76
+     - 68.4
+     - 96.4
+     - 8.57
      - 0
      - 0.0007
    * - ss_hot_2v3
-     - 65.2
-     - 96.4
-     - 7.7
-     - 0
+     - 65.3
+     - 96.5
+     - 9.62
+     - 1.01
      - 0.0007
    * - ff_cold_2v3
      - 75
-     - 94.1
-     - 4.69
-     - 0
+     - 94.2
+     - 6.74
+     - 2.23
      - 0.0007
    * - sf_27c_2v3
      - 70.8
-     - 95.8
-     - 5.92
-     - 0
+     - 95.9
+     - 8.07
+     - 2.24
      - 0.0007
    * - fs_27c_2v3
-     - 70.8
-     - 95.6
-     - 5.86
-     - 0
+     - 70.7
+     - 95.7
+     - 7.82
+     - 1.67
      - 0.0007
 
 .. list-table::
@@ -312,52 +309,107 @@ brownout_peak at 4.79 %.
    * - corner
      - startup_final (at most 1 %)
      - bias_final (at most 5 %)
+     - brownout_peak (at most 5 %)
+     - brownout_recover (at most 50 us)
+     - brownout_settled (at most 0.1 %)
    * - ss_cold_3v6
-     - 0.000204
-     - 0.000158
+     - 0.000425
+     - 9.6e-06
+     - 2.39
+     - 5.54
+     - 4.23e-05
    * - ff_hot_2v3
-     - 0.000389
-     - 6.79e-05
+     - 0.000148
+     - 7.9e-05
+     - 1.34
+     - 3.92
+     - 1.87e-05
    * - ss_bcs_cold_2v3
-     - 0.000287
-     - 0.000114
+     - 0.000117
+     - 9.38e-05
+     - 2.14
+     - 4.75
+     - 3.87e-05
    * - ss_bcs_cold_3v6
-     - 0.000287
-     - 0.000114
+     - 0.000117
+     - 9.38e-05
+     - 2.98
+     - 3.93
+     - 7.64e-06
    * - ss_bcs_hot_2v3
-     - 0.000434
-     - 7.89e-05
+     - 0.000429
+     - 3.55e-05
+     - 0.729
+     - 4.85
+     - 2.32e-05
    * - ss_bcs_hot_3v6
-     - 0.000434
-     - 7.89e-05
+     - 0.000429
+     - 3.55e-05
+     - 1.41
+     - 5.27
+     - 4.71e-06
    * - ff_wcs_cold_2v3
-     - 0.000467
-     - 0.000155
+     - 0.000128
+     - 7.64e-05
+     - 1.39
+     - 4.91
+     - 1.79e-05
    * - ff_wcs_cold_3v6
-     - 0.000467
-     - 0.000155
+     - 0.000128
+     - 7.64e-05
+     - 2.11
+     - 6.5
+     - 5.07e-05
    * - ff_wcs_hot_2v3
-     - 0.000483
-     - 8.44e-05
+     - 0.000385
+     - 5.89e-05
+     - 0.88
+     - 3.31
+     - 8.9e-05
    * - ff_wcs_hot_3v6
-     - 0.000483
-     - 8.44e-05
+     - 0.000385
+     - 5.89e-05
+     - 3.87
+     - 9.05
+     - 2.12e-05
    * - ss_hot_2v3
-     - 7.13e-05
-     - 5.98e-05
+     - 0.000242
+     - 3.52e-05
+     - 0.694
+     - 5.79
+     - 0.000316
    * - ff_cold_2v3
-     - 0.000422
-     - 0.000101
+     - 4.88e-05
+     - 5.68e-05
+     - 1.63
+     - 3.95
+     - 2.86e-05
    * - sf_27c_2v3
-     - 0.000406
-     - 0.000109
+     - 0.000195
+     - 0.000104
+     - 0.902
+     - 5.04
+     - 2.67e-05
    * - fs_27c_2v3
-     - 0.000469
-     - 0.000111
+     - 0.000382
+     - 6.77e-05
+     - 1.03
+     - 5.11
+     - 1.17e-05
 
 
-An earlier run
---------------
+
+Earlier runs
+------------
+
+The same command on commit 303e9b6, with C3 as large as C1 and a 2 um clamp,
+missed two cases. brownout_peak read 6.22 % at ff_wcs_hot_3v6 (code +15, dip
+to 1.5 V, 100 ns return), which took C3 to 12 by 12 um, and the tc bench's
+first temperature sweep point did not solve at sf_27c_2v3 and 2.3 V ('timestep
+too small' in an npn13G2 unit at 25 C). Both solve and meet their limits in
+the run above. The run before the trim domain, on commit f64afb0, stopped in
+the brownout bench at ss_cold_3v6 at 80.09 us, with the shifter's floating
+default stack (design review R25); that case solves now.
 
 The same command at commit b4b2027, with the first drawn core and a 20.6 kOhm
 source resistor, missed two things. brownout_peak read 5.31 % at
