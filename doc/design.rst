@@ -891,15 +891,19 @@ the band and the settling are judged from that moment, and settle_us is 0 if
 VREF is already within 1 % then. The rows hold hold_pct and band_pct to 1 %
 and settle_us to 10 us.
 
-OK does not simply rise once. It pulses for about 11 us while the core starts
-(sequence 2 at slow, code +15, from 592 to 603 us with VDD at 1.36 V and VDDD
-at 0.64 V), because the detector's tail runs before TAP0 has risen. At the
-release the shifters draw VDDT from about 2.5 V down to 1.6 V at tt, and with
-code -16 OK drops for 0.3 us and rises again. The measurement therefore takes
-the first rise of OK after VREF first reaches 0.9 V, or the last rise before
-then if OK is already high, and it counts no crossing while VDDT is below
-1 V. A later fall of OK shows in settle_us and band_pct. In sequence 5 the
-drop is the first fall of OK after the judged part begins.
+OK does not simply rise once. On commit 7eb1b07 it pulsed for about 11 us
+while the core started (sequence 2 at slow, code +15, from 592 to 603 us with
+VDD at 1.36 V and VDDD at 0.64 V), because VDDD stands above TAP0 before the
+core runs (design review P1). At the release the detector's short OKB
+inverter and the shifters drew VDDT from about 2.5 V down to 1.6 V at tt, and
+with code -16 OK dropped for 0.3 us and rose again. The OKB inverter has
+been long since (P2), and these records were not measured again. The
+measurement takes the first rise of OK after VREF first reaches 0.9 V, or the
+last rise before then if OK is already high, or the moment VDDT reaches 1 V
+if OK has been high since (VDDD before VDD, sequence 4), and it counts no
+crossing while VDDT is below 1 V. A later fall of OK shows in settle_us and
+band_pct. In sequence 5 the drop is the first fall of OK after the judged
+part begins.
 
 The step is limited as in the startup bench, to a thousandth of the ramp and
 at most 200 ns, where the ramp is the slow edge that the sequence judges
