@@ -6,7 +6,7 @@ ninvref is a trimmed bandgap voltage reference for IHP SG13G2. It gives
 and the core LDOs of a processor die. A five-bit two's complement code on
 TRIM, at core supply levels, moves VREF in steps of about 5.7 mV, so that one
 trim at 27 C and 3.3 V brings every part within 4 mV of the target. The macro
-draws about 28 uA and needs no clock. It is built from sg13_hv MOS, npn13G2,
+draws about 29 uA and needs no clock. It is built from sg13_hv MOS, npn13G2,
 rppd and cmim devices only.
 
 A soft trim register, ninvref_trimreg, sits beside the macro in the core
@@ -617,7 +617,7 @@ mux tree's switches and part of the R2 string, so a DC load of 4.7 nA moves
 VREF by 0.5 mV at the worst corner, and each 10 nA by about 1 mV. The same holds for the meter
 of the trim procedure. A switched-capacitor ADC
 input must sit behind a buffer: a 1 pF sampling capacitor recharged at 1 MHz
-draws about 1 uA on average, which would move VREF by some 80 mV.
+draws about 1 uA on average, which would move VREF by some 90 mV.
 
 Every bench loads VREF with 10 pF. A larger capacitance does not disturb the
 core loop, which closes before the mux tree, but it slows settling with a
