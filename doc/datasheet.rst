@@ -26,6 +26,7 @@ code on one clock edge.
       |                +--------------------+
       |                                     | TAP0 ... TAP31
    VDDD, TRIM[4:0] --> 5 level shifters --> 32:1 mux tree --> VREF
+      |             (on the trim rail VDDT, released by the VDDD-good detector)
       |
    ninvref_trimreg (CLK, RST_N, LOAD, CODE[4:0]) --> TRIM[4:0]
 
