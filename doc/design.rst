@@ -205,7 +205,8 @@ VDDD-good detector
 
 ninvref_vdddok compares VDDD with TAP0 on a PMOS pair whose tail, a sixteenth
 of a bias unit on PB, runs from VDD so that the current-limited rail does not
-feed it. MPA, on VDDD, is a quarter wider than MPB, so with both inputs near
+feed it. That is why the cell has VDD, PB and REF (TAP0) beside the plan's
+ports VDDT, VDDD, VSS, NB and OK. MPA, on VDDD, is a quarter wider than MPB, so with both inputs near
 0 V OK stays low. While OK is high a third PMOS joins MPB's side, which sets
 the hysteresis. A mirror load, an NMOS gain stage loaded from NB and two
 inverters with 4 um long devices give OK and OKB on VDDT. The long inverters
