@@ -121,7 +121,7 @@ Operating conditions
    * - DC current drawn from VREF
      -
      - 4.7
-     - nA (for 0.5 mV of error at 105.8 kOhm, see Load limits)
+     - nA (0.5 mV at the three corners, more at slow, 2.3 V and 125 C, see Load limits)
    * - TRIM drive
      - VDDD-level CMOS
      -
@@ -502,13 +502,22 @@ Each part is trimmed once, at 27 C and VDD = 3.3 V.
    and wait for VREF to settle (regpower_settle, at most 11.6 us).
 2. Measure VREF at code 0 with an input resistance of at least 1.2 GOhm.
    Call it V0.
-3. Take code = round((1.0429 V - V0) / 5.69 mV), limited to -16 ... +15.
-   The step is PTAT, so at 27 C it is 5.69 mV at every corner (trim bench).
+3. Take code = round((1.0429 V - V0) / 5.69 mV), limited to -16 ... +15,
+   as a first guess. Load it and read VREF. Then move the code by one
+   toward the target as long as the reading comes closer, and keep the code
+   whose reading is nearest to 1.0429 V. Without mismatch the step is
+   5.69 mV at 27 C at every corner. Each part's step follows its own core
+   current, though, so a code taken from V0 alone can be one code off and
+   miss 4 mV.
 4. Burn the code into the fuses. At each power-up the system asserts
    RST_N, then loads the code with LOAD high over one rising edge of CLK.
-   VREF moves within 2.48 us (regload_settle).
+   VREF moves within 2.48 us for the one-code load of regload_settle. A
+   load of many codes takes longer (the trim block bench settles steps of
+   up to 31 codes to 0.1 % in 5 to 7 us).
 
-The residual after trim is at most half a step, 2.85 mV, plus the meter's
+The taps are monotonic, so the search of step 3 ends at the code nearest the
+target, the one that the trim bench keeps after walking all 32 codes. The
+residual after trim is at most half of the part's own step, plus the meter's
 error, and the trim_accuracy row holds it within 4 mV over every mismatch
 sample of the run.
 
@@ -525,10 +534,13 @@ most 0.1 mV). Over every code the worst reading is 0.11 mV low, at slow, and
 no code moves. These come from the CI run on commit 907bb76 named above.
 
 For example, a part reads V0 = 1.0263 V, which is 16.6 mV low. 16.6 / 5.69 is
-2.92, so the code is +3 (TRIM[4:0] = 00011). VREF then reads about
-1.0263 + 3 x 0.00569 = 1.0434 V, 0.5 mV above target. A part reading
-1.0512 V takes code -1 (TRIM[4:0] = 11111) and lands near 1.0455 V, 2.6 mV
-above target, because 8.3 mV is 1.46 steps and rounds to 1.
+2.92, so the first guess is +3 (TRIM[4:0] = 00011). VREF then reads about
+1.0263 + 3 x 0.00569 = 1.0434 V, 0.5 mV above target. Code +2 would read
+about 5.2 mV below target, farther away, so the part keeps +3. A part
+reading 1.0512 V takes -1 (TRIM[4:0] = 11111) as its first guess, because
+8.3 mV is 1.46 steps and rounds to 1. It reads back near 1.0455 V, 2.6 mV
+above target, and code -2 would read about 3.1 mV below it, so the part
+keeps -1.
 
 The codes reach from 16 steps below V0 to 15 steps above it, so a part is
 trimmable while V0 lies between 0.958 and 1.134 V. The trim_range rows keep at least 2 codes in hand at every corner
@@ -561,7 +573,9 @@ by the same rule.
 
 With the trim register in the loop, VREF first settles at code 0, within
 11.6 us of VDD crossing 2.3 V, and moves to the loaded code within 2.48 us of
-the loading clock edge (trimreg_power bench). A brown-out of VDDD that may
+the loading clock edge for the one-code load of regload_settle (trimreg_power
+bench). A load of many codes takes longer (the trim block bench settles steps
+of up to 31 codes to 0.1 % in 5 to 7 us). A brown-out of VDDD that may
 have upset the register must be followed by a reset and a new load.
 
 When VDD dips to 0.8 or 1.5 V and returns in 100 ns or 1 us, VREF rises at
@@ -613,9 +627,11 @@ Load limits
 
 VREF must drive a high-impedance input, such as the gate of a buffer or of an
 LDO's error amplifier. Its DC output impedance at code 0 is 92.6 kOhm at tt
-and at most 105.8 kOhm (fast) over the corners (zout_dc, noise bench), the
-mux tree's switches and part of the R2 string, so a DC load of 4.7 nA moves
-VREF by 0.5 mV at the worst corner, and each 10 nA by about 1 mV. The same holds for the meter
+and at most 105.8 kOhm (fast) at the three corners of the table (zout_dc,
+noise bench), the mux tree's switches and part of the R2 string, so a DC
+load of 4.7 nA moves VREF by 0.5 mV there, and each 10 nA by about 1 mV. It
+is higher where slow transistors, VDD = 2.3 V and 125 C meet, and there
+4.7 nA moves VREF by more than 0.5 mV. The same holds for the meter
 of the trim procedure. A switched-capacitor ADC
 input must sit behind a buffer: a 1 pF sampling capacitor recharged at 1 MHz
 draws about 1 uA on average, which would move VREF by some 90 mV.

@@ -288,7 +288,8 @@ it were PTAT leaves a slope of offset / T0, which for 1.3 mV is 4 ppm/C per
 sigma, 12 ppm/C at 3 sigma. With the kit's curvature (8 to 13 ppm/C over the
 corners, tc bench) and the PTAT residual of half a step (2.85 mV, up to
 9 ppm/C), the worst slope stays near 34 ppm/C, inside the 50 ppm/C row. After
-trim the error at 27 C is at most half a step, 2.85 mV, inside the 4 mV row.
+trim the error at 27 C is at most half of the part's own step, inside the 4 mV
+row.
 
 With the first pair (600 um2 a side) and load (400 um2) the worst of 10
 samples reached 41.7 ppm/C at the fast corner and 2.3 V. The samples showed

@@ -17,7 +17,8 @@ the design and read only the requirements and the changed plan of the trim
 domain. The first reading's report was lost with a machine restart before it
 was entered, and P7 to P10 are the findings of it that working notes
 kept. The second reviewer read the plan with the built sizes and reported
-P1 to P6. The last column names the row, bench or run that
+P1 to P6. R40 comes from running the datasheet's trim procedure as written
+on fixed-seed mismatch samples. The last column names the row, bench or run that
 covers each case. A row name is a row of ``signoff/ninvref.toml`` or of the
 locked limits it includes.
 
@@ -416,6 +417,13 @@ locked limits it includes.
      - The datasheet asks for at least 1.2 GOhm and says how a tester gets
        it. A bench runs the trim walk with that load.
      - meter_reading (own row)
+   * - R40
+     - The trim procedure took the code from V0 alone. Each part's step
+       follows its core current, so a part far from target could land one
+       code off, missing 4 mV.
+     - serious
+     - Step 3 reads VREF back, keeping the nearest code.
+     - doc/datasheet.rst
    * - P1
      - With TAP0 still at 0 V before the core starts, OK rises as soon as
        VDDD leads it by about 8 mV. At slow, code +15, with VDD and VDDD
