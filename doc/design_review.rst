@@ -418,12 +418,11 @@ locked limits it includes.
        it. A bench runs the trim walk with that load.
      - meter_reading (own row)
    * - R40
-     - The trim procedure took the code from V0 alone. Each part's step
-       follows its core current, so a part far from target could land one
-       code off, missing 4 mV.
+     - The procedure took the code from V0 alone. Each part's step follows
+       its core current, so it could land one code off.
      - serious
-     - Step 3 reads VREF back, keeping the nearest code.
-     - doc/datasheet.rst
+     - Step 3 reads back, keeping the nearest code.
+     - trim_accuracy (nearest code); no bench runs step 3
    * - P1
      - With TAP0 still at 0 V before the core starts, OK rises as soon as
        VDDD leads it by about 8 mV. At slow, code +15, with VDD and VDDD

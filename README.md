@@ -61,8 +61,10 @@ planted tree fault, which those rows catch, could catch nothing. The bench
 now ramps VDDD in a transient, as the vdddok bench does, its fit is the
 committed parameter file, and the model rows below come from `signoff sim
 signoff/ninvref.toml model --corner tt` on commit 47163e2, which holds that
-file. The whole of CI was not run again after that change, so the planted
-tree fault was not run against the mended bench either.
+file. The next whole clean-clone run of `.ci/run`, on commit 6ca24ed, ended
+SIGNOFF PASS for both configurations. It gave the same four model figures,
+and the planted tree fault was caught by model_agreement (7.52 mV against
+2 mV).
 
 | row | limit | tt | worst, all corners |
 |---|---|---|---|
@@ -192,14 +194,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 `.ci/run` installs what the build uses and runs `make check`, which runs the
-two configurations side by side and prints each one's time. The last whole
-run, on commit 907bb76 on an otherwise idle machine with 8 cores, took 38.5
-minutes for `.ci/run`: 2156 s for `signoff/ninvref.toml` and 15 s for
-`signoff/ninvref_core.toml`, against an aim of 30 minutes. The startup bench
-with its 40 mismatch samples (4300 core-seconds), the sequence rows (2060),
-the trim and tc benches (1870 and 1760) and the register's power-up bench
-(1200) take most of it, and `signoff/pending` keeps the aim open under
-ci_time.
+two configurations side by side and prints each one's time. The whole
+clean-clone run on commit 6ca24ed, on an otherwise idle machine with 8 cores, took
+3504 s for `make check`: 3329 s for `signoff/ninvref.toml` and 15 s for
+`signoff/ninvref_core.toml`, against an aim of 30 minutes for `.ci/run`. In
+the run on commit 907bb76 the startup bench with its 40 mismatch samples
+(4300 core-seconds), the sequence rows (2060), the trim and tc benches (1870
+and 1760) and the register's power-up bench (1200) took most of it, and
+`signoff/pending` keeps the aim open under ci_time.
 
 ## Files
 
